@@ -1,0 +1,61 @@
+loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
+
+.include $ROOT/cells/dldo.sp
+.include $ROOT/cells/ctrl_cosim.sp
+
+* Supply ramps in 1 us; reset is released at 2 us
+vsup sup 0 pwl(0 0 1u {vdd})
+rsup sup vin 0.2
+cin vin 0 1n
+vref_src ref 0 {vref}
+rref ref vref 1k
+cref vref 0 10p
+
+vrst rst 0 pwl(0 0 2u 0 2.0001u {vdd})
+rrst rst rst_n 50
+vclk_sel sel 0 0
+rsel sel clk_sel 50
+vclk_ext ext 0 0
+rext ext clk_ext 50
+vtrim tr 0 0
+rtrim0 tr trim0 50
+rtrim1 tr trim1 50
+rtrim2 tr trim2 50
+rtrim3 tr trim3 50
+
+xdut vin 0 vref vreg rst_n clk_ext clk_sel trim0 trim1 trim2 trim3 dldo
+
+* Load: 500 pF with 1 ohm ESR, sink with compliance (none below 0.2 V)
+resr vreg cap 1
+cload cap 0 500p
+bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
+
+* Load program: 5 mA, then a 500 ns ramp to 10 mA, 5 us at 10 mA and a ramp back.
+* The ramp starts at the first auto-zero pulse after 11 us, where the VCO rests
+* and the droop is worst; if none comes by 19 us it starts there.
+varm arm 0 pwl(0 0 11u 0 11.0001u {vdd})
+vlate late 0 pwl(0 0 19u 0 19.0001u {vdd})
+atrig [arm xdut.sw late] [d_arm d_sw d_late] trig_in
+.model trig_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+aff d_arm d_sw d_late null d_go null trig_ff
+.model trig_ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p)
+ago [d_go] [go] trig_out
+.model trig_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
+bclock 0 ramp i = 2u * v(go)
+cramp ramp 0 1p
+rramp ramp 0 1e12
+bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 10)))
+
+.options method=gear reltol=1e-4
+.control
+stop when v(ramp) > 21
+tran 0.2n 30u 0 1n
+meas tran ramp_start when v(go)=0.5 rise=1
+let ramp_on_sw = ramp_start < 18.99u
+print ramp_on_sw
+linearize v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n)
+.endc
+.end

@@ -1,0 +1,80 @@
+* StrongARM comparator with sign-magnitude offset trim
+.subckt comp VIN VSS VREF VREG CLK TRIM0 TRIM1 TRIM2 TRIM3 UP
+
+* strobe, high while CLK is low
+XSTROBE CLK STROBE VIN VSS comp_inv wn=1u wp=2u   ; fanout about 2 into tail and resets
+
+* StrongARM latch, VREG side on X1 and OUT1
+XTAIL TAIL STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2   ; fast enough for 1 ns at 1 mV at slow
+XIN1 X1 VREG TAIL VSS sg13_lv_nmos w=3u l=0.5u ng=2        ; 1.5 um2 keeps the pair near 4.5 mV sigma
+XIN2 X2 VREF TAIL VSS sg13_lv_nmos w=3u l=0.5u ng=2        ; matches XIN1
+XN1 OUT1 OUT2 X1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; latch nMOS, speed over matching
+XN2 OUT2 OUT1 X2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XP1 OUT1 OUT2 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1       ; latch pMOS, speed over matching
+XP2 OUT2 OUT1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
+
+* precharge
+XRO1 OUT1 STROBE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1  ; resets in well under a half period
+XRO2 OUT2 STROBE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRX1 X1 STROBE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRX2 X2 STROBE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* trim devices beside the input pair
+* A positive code adds width beside XIN2 (VREF side), so VREG must rise
+* further before it wins. The long minimum-width LSB is about 1.7 % of the
+* input pair's W/L, which gives a step near 4 mV. Each device sits behind
+* its own switch at the tail, and a disabled device leaves its source floating.
+XTR0 X2 VREF SR0 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1      ; one step
+XTR1 X2 VREF SR1 VSS sg13_lv_nmos w=0.3u l=1.2u ng=1       ; two steps
+XTR2 X2 VREF SR2 VSS sg13_lv_nmos w=0.6u l=1.2u ng=1       ; four steps
+XSR0 SR0 ENREF0 TAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, far stronger than the trim device
+XSR1 SR1 ENREF1 TAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSR2 SR2 ENREF2 TAIL VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XTG0 X1 VREG SG0 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1      ; mirror of XTR0
+XTG1 X1 VREG SG1 VSS sg13_lv_nmos w=0.3u l=1.2u ng=1
+XTG2 X1 VREG SG2 VSS sg13_lv_nmos w=0.6u l=1.2u ng=1
+XSG0 SG0 ENREG0 TAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSG1 SG1 ENREG1 TAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSG2 SG2 ENREG2 TAIL VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* trim decode
+XTB0 TRIM0 TRIMB0 VIN VSS comp_inv wn=0.3u wp=0.6u        ; static, minimum
+XTB1 TRIM1 TRIMB1 VIN VSS comp_inv wn=0.3u wp=0.6u
+XTB2 TRIM2 TRIMB2 VIN VSS comp_inv wn=0.3u wp=0.6u
+XTB3 TRIM3 TRIMB3 VIN VSS comp_inv wn=0.3u wp=0.6u
+XER0 TRIMB0 TRIM3 ENREF0 VIN VSS comp_nor2 wn=0.3u wp=1.2u   ; static, minimum
+XER1 TRIMB1 TRIM3 ENREF1 VIN VSS comp_nor2 wn=0.3u wp=1.2u
+XER2 TRIMB2 TRIM3 ENREF2 VIN VSS comp_nor2 wn=0.3u wp=1.2u
+XEG0 TRIMB0 TRIMB3 ENREG0 VIN VSS comp_nor2 wn=0.3u wp=1.2u
+XEG1 TRIMB1 TRIMB3 ENREG1 VIN VSS comp_nor2 wn=0.3u wp=1.2u
+XEG2 TRIMB2 TRIMB3 ENREG2 VIN VSS comp_nor2 wn=0.3u wp=1.2u
+
+* output buffers and set-reset latch
+* The latch outputs see only inverter gates, whose load does not depend on
+* the state that the previous decision left, so no hysteresis reaches OUT1 and OUT2.
+XB1 OUT1 S1 VIN VSS comp_inv wn=0.5u wp=1u                 ; equal load on both sides, fanout about 2
+XB2 OUT2 S2 VIN VSS comp_inv wn=0.5u wp=1u
+XNQ S1 QB Q VIN VSS comp_nor2 wn=0.5u wp=2u                ; twice minimum, holds the decision
+XNQB S2 Q QB VIN VSS comp_nor2 wn=0.5u wp=2u
+XUP QB UP VIN VSS comp_inv wn=1u wp=2u                     ; drives 10 fF of wire and the controller flip-flop
+XDUMMY Q QDUMMY VIN VSS comp_inv wn=1u wp=2u               ; loads Q like XUP loads QB
+.ends comp
+
+.subckt comp_inv IN OUT VIN VSS wn=0.3u wp=0.6u
+XP OUT IN VIN VIN sg13_lv_pmos w=wp l=0.13u ng=1   ; sized by the instance
+XN OUT IN VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1   ; sized by the instance
+.ends comp_inv
+
+.subckt comp_nand2 A B OUT VIN VSS
+XPA OUT A VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1   ; minimum pMOS at twice nMOS
+XPB OUT B VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+XNA OUT A MID VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; doubled for the stack
+XNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends comp_nand2
+
+.subckt comp_nor2 A B OUT VIN VSS wn=0.3u wp=1.2u
+XPA MID A VIN VIN sg13_lv_pmos w=wp l=0.13u ng=1   ; sized by the instance
+XPB OUT B MID VIN sg13_lv_pmos w=wp l=0.13u ng=1
+XNA OUT A VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1
+XNB OUT B VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1
+.ends comp_nor2
