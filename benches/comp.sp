@@ -9,7 +9,7 @@ RREF refsrc vrefp 1k
 CREF vrefp 0 10p
 
 * VREG as its decoupling sees a decision, a stiff level behind the 1 ohm ESR
-VREGS regsrc 0 dc {vref} ac 1
+VREGS regsrc 0 dc {vref}
 VPRE regpre regsrc pulse(0 0 0 100p 100p 1 2)
 RESR regpre vregp 1
 
@@ -35,12 +35,8 @@ CUP up 0 10f
 XLOADP upb up loadsup loadsup sg13_lv_pmos w=0.6u l=0.13u ng=1
 XLOADN upb up 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* Start every operating point near the balanced latch, so that the one
-* under .noise (CLK low) converges there instead of failing.
-.nodeset v(xdut.out1)=0.55 v(xdut.out2)=0.55 v(xdut.x1)=0.1 v(xdut.x2)=0.1 v(xdut.tail)=0.05
-
 .control
-save v(sup) v(refsrc) v(up) v(clkp) v(vrefp) v(vin) i(vsup) v(xdut.out1) v(xdut.out2)
+save v(sup) v(refsrc) v(up) v(clkp) v(vrefp) v(vin) i(vsup)
 
 op
 let supply = v(sup)
@@ -54,7 +50,10 @@ set settledhigh = "$&settled"
 let settled = supply * 0.1
 set settledlow = "$&settled"
 
-* flip point at each trim code, by bisection over single decisions
+* flip point at each trim code, by bisection
+* Only the second decision of each run is read. The first one starts from the
+* operating point, where the tail and the trim sources float, and at fast that
+* decision lands several mV off.
 foreach code 0 1 7 9 15
   let bit = 0
   let rest = $code
@@ -75,7 +74,7 @@ foreach code 0 1 7 9 15
     let level = $vref + middle
     set middle = "$&middle"
     alter vregs dc = $&level
-    tran 10p 3n
+    tran 10p 7n
     let decision = v(up)[length(v(up)) - 1]
     if decision > $half
       set low = $middle
@@ -114,29 +113,23 @@ foreach sign 1 -1
   alter @vpre[pulse] = [ $&before $&after 3.2n 100p 100p 1 2 ]
   tran 5p 8n
   let delay = -1
-  let integrate = -1
   if $sign = 1
     meas tran delay trig v(clkp) val=$half fall=1 targ v(up) val=$settledhigh rise=1 from=4.5n
-    meas tran integrate trig v(clkp) val=$half fall=1 targ v(xdut.out2) val=$half fall=1 from=4.5n
   else
     meas tran delay trig v(clkp) val=$half fall=1 targ v(up) val=$settledlow fall=1 from=4.5n
-    meas tran integrate trig v(clkp) val=$half fall=1 targ v(xdut.out1) val=$half fall=1 from=4.5n
   end
   let disturbance = abs(v(vrefp) - $vref)
   meas tran kick max disturbance from=0.5n to=8n
-  if delay <= 0 | integrate <= 0 | kick < 0
+  if delay <= 0 | kick < 0
     set bad = 1
   else
     set delay$sign = "$&delay"
-    set integrate$sign = "$&integrate"
     set kick$sign = "$&kick"
   end
 end
 if $bad = 0
   let tdec = max($delay1, $delay-1) * 1e9
   let kick = max($kick1, $kick-1) * 1e3
-  let integrate = min($integrate1, $integrate-1)
-  set integrate = "$&integrate"
   echo tdec_ns = $&tdec
   echo kick_mv = $&kick
 else
@@ -175,19 +168,5 @@ meas tran precharged avg draw from=350n to=400n
 let iq = max(latched, precharged) * 1e9
 echo iq_na = $&iq
 
-* input noise, .noise at the balanced point of the evaluating latch
-* The bandwidth is that of an integrator over the time the latch takes to
-* develop half a supply, so this is an estimate and not a clocked analysis.
-if $bad = 0
-  alter vclk dc = 0
-  alter vregs dc = $vref + $flip0
-  let bandwidth = 1 / (2 * $integrate)
-  noise v(xdut.out1, xdut.out2) vregs dec 20 1k $&bandwidth
-  setplot noise2
-  let noise = inoise_total * 1e3
-  echo noise_mv = $&noise
-else
-  echo noise_mv measurement failed
-end
 .endc
 .end

@@ -31,7 +31,6 @@ cload cap 0 500p
 vprog prog 0 pwl(0 5m 6u 5m 8u 0 20u 0 20.5u 5m)
 bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
 
-.options method=gear reltol=1e-4
 .tran 0.2n 24u 0 1n
 
 .meas tran isup avg i(vsup) from=10u to=20u

@@ -46,10 +46,9 @@ cramp ramp 0 1p
 rramp ramp 0 1e12
 bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 10)))
 
-.options method=gear reltol=1e-4
 .control
 stop when v(ramp) > 21
-tran 0.2n 30u 0 1n
+tran 0.2n 30u 0 0.1n
 meas tran ramp_start when v(go)=0.5 rise=1
 let ramp_on_sw = ramp_start < 18.99u
 print ramp_on_sw

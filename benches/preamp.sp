@@ -30,12 +30,13 @@ XLOADN van vin cap_cmim w=10u l=10u
 CSW sw 0 20f
 
 * Loop gain. Each state gets its own copy of stage 1 with stage 2 and the VCO
-* capacitor on VAP. The loop is broken between the summing node X and the
-* inverter gate G. A 10 kH inductor closes it at DC, so the bias is the real
-* one, and a 1 mF capacitor drives G with the AC source, so the loop gain is
-* -v(X)/v(G). In the amplify state a second inductor from VAP to G holds the
-* inverter at its trip point, which X would otherwise only get from the reset.
-* The switch controls are static: reset (SW high) and amplify (SW low).
+* capacitor on VAP. The loop is broken by a series AC source between the
+* summing node X and the inverter gate G, so the bias is the real one and the
+* loop gain is -v(X)/v(G). This holds because the gate's impedance is far
+* above that of X, which carries Cin. In the amplify state X has no DC path, so
+* 1 Gohm from VAP to G holds the inverter at its trip point. It adds under 1 %
+* at the crossover. A large L and C gave the same margins but stalled the
+* transient with "timestep too small".
 RREFR vrefsrc vrefr 1k
 CREFR vrefr 0 10p
 RREGR vregsrc vregr 1
@@ -43,9 +44,7 @@ XLOOPR vin 0 vrefr vregr vin 0 vin 0 xr gr vapr preamp_stage1
 XSTAGE2R vin 0 vapr vanr preamp_stage2
 XLOADPR vapr vin cap_cmim w=10u l=10u
 XLOADNR vanr vin cap_cmim w=10u l=10u
-LBREAKR xr gr 1e4
-CBREAKR gr acr 1m
-VACR acr 0 dc 0 ac 1
+VBREAKR gr xr dc 0 ac 1
 
 RREFA vrefsrc vrefa 1k
 CREFA vrefa 0 10p
@@ -54,10 +53,8 @@ XLOOPA vin 0 vrefa vrega 0 vin 0 vin xa ga vapa preamp_stage1
 XSTAGE2A vin 0 vapa vana preamp_stage2
 XLOADPA vapa vin cap_cmim w=10u l=10u
 XLOADNA vana vin cap_cmim w=10u l=10u
-LBREAKA xa ga 1e4
-LBIASA vapa ga 1e4
-CBREAKA ga aca 1m
-VACA aca 0 dc 0 ac 1
+VBREAKA ga xa dc 0 ac 1
+RBIASA vapa ga 1g
 
 .control
 save v(xr) v(gr) v(xa) v(ga)
@@ -86,8 +83,8 @@ if fureset > 0
     end
     let fu_reset_mhz = fureset/1e6
     let fu_amp_mhz = fuamp/1e6
-    let dc_loop_reset = magreset[0]
-    print pm_deg pm_reset_deg pm_amp_deg fu_reset_mhz fu_amp_mhz dc_loop_reset
+    let open_loop_db = magreset[0]
+    print pm_deg pm_reset_deg pm_amp_deg fu_reset_mhz fu_amp_mhz open_loop_db
   end
 end
 
@@ -104,8 +101,15 @@ if iq > 0
   print iq_ua
 end
 
-* closed-loop gains
+* offset and drift of VAP at rest
 meas tran vtrip find v(vap) at=1.9u
+meas tran vrest1 find v(vap) at=2.5u
+meas tran vrest2 find v(vap) at=4u
+let rest_offset_mv = (vrest1 - vtrip)*1e3
+let drift_mv_us = (vrest2 - vrest1)*1e3/1.5
+print vtrip rest_offset_mv drift_mv_us
+
+* closed-loop gains
 meas tran vap1 find v(vap) at=5.4u
 meas tran van1 find v(van) at=5.4u
 meas tran vreg1 find v(vreg) at=5.4u
@@ -114,17 +118,18 @@ meas tran van2 find v(van) at=6.9u
 meas tran vreg2 find v(vreg) at=6.9u
 let gain = (vap1 - vap2)/(vreg2 - vreg1)
 let a2 = (van2 - van1)/(vap2 - vap1)
-print vtrip gain a2
+print gain a2
 
 * reset settling, from the tail of the first pulse
+* The window ends 2 ns before SW falls, since SWB rises first and kicks VAP.
 let settle = abs(v(vap) - vtrip)
 let swend = -1
 let t1 = -1
 let t2 = -1
 meas tran swend when v(sw)=half fall=2
-meas tran t1 when settle=4m fall=last from=8u to=swend
-meas tran t2 when settle=0.4m fall=last from=8u to=swend
-let tend = swend - 1n
+let tend = swend - 2n
+meas tran t1 when settle=4m fall=last from=8u to=tend
+meas tran t2 when settle=0.4m fall=last from=8u to=tend
 meas tran endvap find v(vap) at=tend
 if t1 > 8u
   if t2 > t1

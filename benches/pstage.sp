@@ -148,6 +148,7 @@ end
 * driver energy, weighted by how often each bit toggles in a count
 let drive = v(vins) * (-i(vsups) - i(vregs))
 let estep = 0
+let bad = 0
 let bit = 0
 while bit < 8
   let start = 1.5e-9 + 4e-9 * bit

@@ -52,13 +52,14 @@ XRST RB Q QB VIN VSS preamp_nand2
 XB1 Q SWB VIN VSS preamp_buffer
 XB2 SWB SW VIN VSS preamp_buffer
 
-* input switch phase, two gates after SW
+* The input switches follow SW two gates later, so X already floats when A
+* moves to VREG and Cin keeps the charge taken at VREF.
 XB3 SW SWAB VIN VSS preamp_inv
 XB4 SWAB SWA VIN VSS preamp_inv
 
 * pulse width
 XPT RTOP SWB VIN VIN sg13_lv_pmos w=0.3u l=0.13u $ switch only, far below the resistor
-XR RTOP D VSS rppd w=0.5u l=330u $ rppd, not rhigh, for its 10 % spread and small TC, about 175 kohm for 135 ns with 1 pF
+XR RTOP D VSS rppd w=0.5u l=360u $ rppd, not rhigh, for its 10 % spread and small TC, about 190 kohm for 145 ns with 1 pF
 XC D VSS cap_cmim w=26u l=26u $ 1 pF timing capacitor
 XND D SWB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ fast discharge of D after the pulse
 XRD D RB VIN VSS preamp_inv

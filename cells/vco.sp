@@ -30,19 +30,19 @@ XQB Q QB VDD VSS vco_inv
 
 * reference current, about 1 uA into the resistor
 XP0 PB PB VIN VIN sg13_lv_pmos w=2u l=0.5u ; unit of the limiter mirror, moderate inversion at 1 uA
-XR0 PB VSS VSS rppd w=0.5u l=1600u ; about 800 kohm; rppd because its corner spread and tempco are far below rhigh's
+XR0 PB VSS VSS rppd w=0.5u l=1600u ; about 800 kohm, rppd for its small corner spread and tempco
 
 * nMOS bias
 XP1 NB PB VIN VIN sg13_lv_pmos w=0.4u l=0.5u ; one fifth of the reference, 0.2 uA
 XN0 NB NB VSS VSS sg13_lv_nmos w=1u l=2u ; long to keep the sinks matched and saturated
 
 * replica of the pair at the rest current
-XREP VR VR VIN VIN sg13_lv_pmos w=2u l=0.5u ; same W/L as the pair, so the pair rests at I_rest
-XNREP VR NB VSS VSS sg13_lv_nmos w=1u l=8u ; about 50 nA, one quarter of the bias branch
+XREP VR VR VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 ; same W/L as the pair, so the pair rests at I_rest
+XNREP VR NB VSS VSS sg13_lv_nmos w=0.3u l=16u ; about 8 nA, the pair rests about five times higher at its larger drain bias
 
 * detector threshold, two units below VIN
-XPS1 ST1 ST1 VIN VIN sg13_lv_pmos w=0.4u l=0.5u ; same density as the reference device
-XPS2 VG VG ST1 VIN sg13_lv_pmos w=0.4u l=0.5u ; same density, well at VIN like the detector
+XPS1 ST1 ST1 VIN VIN sg13_lv_pmos w=0.4u l=0.5u ; one fifth of XP0, close to its current density
+XPS2 VG VG ST1 VIN sg13_lv_pmos w=0.4u l=0.5u ; well at VIN like XPD, so their body effects cancel
 XNS VG NB VSS VSS sg13_lv_nmos w=1u l=4u ; about 0.1 uA
 
 * reset of the pair gates
@@ -51,29 +51,34 @@ XRESETP GP VR SW SWB VIN VSS vco_tg
 XRESETN GN VR SW SWB VIN VSS vco_tg
 
 * coupling from the preamplifier
-XCKP GP VAP cap_cmim w=8u l=8u ; about 96 fF, k near 0.9 with the gate and switch
-XCKN GN VAN cap_cmim w=8u l=8u ; matched to XCKP
+XCKP GP VAP cap_cmim w=10u l=10u ; about 150 fF, k near 0.87 with the gate and switch
+XCKN GN VAN cap_cmim w=10u l=10u ; matched to XCKP
 
 * current limiter and park switches
-XLIM S PB VIN VIN sg13_lv_pmos w=50u l=0.5u ng=10 ; 25 units of XP0, I_max about 25 uA
+XLIM S PB VIN VIN sg13_lv_pmos w=40u l=0.5u ng=8 ; 20 units of XP0, sets the top rate
 XPARKP SP PARKP S VIN sg13_lv_pmos w=4u l=0.13u ; series switch, small drop at I_max
 XPARKN SN PARKN S VIN sg13_lv_pmos w=4u l=0.13u ; matched to XPARKP
 
 * the pair
-XIP CC GP SP VIN sg13_lv_pmos w=2u l=0.5u ; weak inversion at rest, strong enough for I_max
-XIN CC GN SN VIN sg13_lv_pmos w=2u l=0.5u ; matched to XIP
+XIP CC GP SP VIN sg13_lv_pmos w=8u l=0.5u ng=2 ; W/L of 16 keeps it exponential up to a few uA
+XIN CC GN SN VIN sg13_lv_pmos w=8u l=0.5u ng=2 ; matched to XIP
 
 * timing capacitor and its reset
 XCC CC VSS cap_cmim w=5u l=5u ; about 38 fF, plus about 15 fF of devices
-XNRST CC RST VSS VSS sg13_lv_nmos w=2u l=0.13u ; empties Cc within the reset pulse
+XNRST CC RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; empties Cc within the reset pulse
 
-* detector: the source follows Cc and steals its current above the threshold
-XPD A VG CC VIN sg13_lv_pmos w=0.4u l=0.5u ; same density as the threshold stack
-XNK A NB K VSS sg13_lv_nmos w=1u l=8u ; keeper, about 50 nA
+* detector
+* XPD has its source on Cc and its gate one unit below the reference level, so
+* it turns on as Cc reaches VIN minus one Vsg and steers the charging current
+* into A. The threshold tracks the reference current, so the rate is set by
+* the resistor and Cc. XNHOLD stops the oscillator while SW is high. The
+* operating point is then defined, and the VCO rests during an auto-zero.
+XPD A VG CC VIN sg13_lv_pmos w=0.4u l=0.5u ; matched to the threshold stack
+XNK A NB K VSS sg13_lv_nmos w=0.3u l=20u ; keeper, about 6 nA, well below the pair's rest current or the VCO stalls
 XNKS K B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; drops the keeper once fired
 XNPRE A RST VSS VSS sg13_lv_nmos w=1u l=0.13u ; clears the detector during reset
 XPFB A B VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; snaps A up once B starts to fall, weak against XNPRE
-XNHOLD A SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the oscillator while SW is high, so it starts from a defined state
+XNHOLD A SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; outruns the pair's rest current
 
 * reset pulse
 XB A B VIN VSS vco_inv

@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+The plan went through one review before any design work, and a second reading
+of the plan and specification added four cases (R2-1 to R2-4). Each finding
+below has the case that fails, its severity, what the design does about it and
+the test or run that covers it. Where the covering test does not exist yet,
+the table says so, and the item is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A diode-loaded stage 2 in strong inversion has a gain of -6.5 to -11,
+       so the undershoot side of the VCO law is much steeper, the limit cycle
+       below VREF races and ripple reaches 10 to 21 mV. A plain inverter as
+       stage 1 gives 15 to 46 instead of about 10.
+     - high
+     - Stage 1 gain is set by Cin/Cf. Stage 2's pMOS and diode sit at the
+       same inversion level. The VCO pair is AC-coupled and biased from a
+       replica, so no DC level of the preamplifier reaches it.
+     - preamp bench (gain, a2) and vco bench (sym10) at every corner; ripple
+       and regulate rows of the loop bench.
+   * - DR2
+     - With the pair biased from an inverter near VIN/2 it leaves weak
+       inversion at the fast corner, and f(50 mV)/f(0) falls to about 9.
+     - high
+     - Replica-referenced rest current through AC coupling.
+     - vco_ratio row at every corner; vco bench prints f0_mhz.
+   * - DR3
+     - At 1 mA and the fast corner one LSB moves VREG by 60 to 100 mV with a
+       200 ns output time constant, so the limit cycle races at f_max and costs
+       more clocked current than 95 % efficiency allows.
+     - high
+     - Energy budget of 0.6 pJ per clock; I_u, G and f_max sized together at
+       fast and 1 mA (doc/sizing.md).
+     - efficiency_1ma row of the model, not built yet; the transistor loop run
+       at 1 mA and fast is not built yet either.
+   * - DR4
+     - A VCO law taken from three points makes the model's droop wrong by 80 %
+       or more.
+     - high
+     - The model sweeps the law at 40 points or more and interpolates in ln f.
+     - model_droop row; the model is not built yet.
+   * - DR5
+     - Parking the whole VCO at code 0 blinds the loop, and a waking load
+       droops by up to 460 mV.
+     - medium
+     - PARKP cuts only the Ip device and PARKN only the In device; the
+       preamplifier keeps amplifying.
+     - iq bench, wake_droop_mv.
+   * - DR6
+     - An auto-zero pulse shorter than the reset loop's time constant leaves
+       most of the error stored, and a pulse at the start of a droop adds its
+       length to the reaction time.
+     - medium
+     - SW lasts at least five reset time constants at slow; the five-inversion
+       auto-zero fires only on a decision of VREG above VREF; benches hold the
+       reset through power-up.
+     - preamp bench (tau_ns, sw_ns); the loop bench starts its ramp at an SW
+       pulse (R2-2); the model's worst_droop_mv is not built yet.
+   * - DR7
+     - The first plan needed about 430 CPU-minutes of simulation in CI.
+     - medium
+     - CPU budgets per bench and a maximum time step of about 1 ns in long
+       decks.
+     - CI time and the slowest benches in the README.
+   * - DR8
+     - Nothing bounded the VCO's top rate, which reached 300 to 510 MHz at
+       fast, past the controller's timing.
+     - medium
+     - The pair's drive is clamped so f_max stays under 250 MHz at every
+       corner; the Schmitt trigger is current-starved.
+     - vco bench, fmax_mhz at every corner; flow_setup row (flow not built
+       yet); iq row.
+   * - DR9
+     - An ideal 5 mA sink drags VREG below ground during reset.
+     - low
+     - The load sink has compliance (no current below 0.2 V).
+     - loop and iq benches; startup row.
+   * - DR10
+     - Switching CLK_SEL while the loop runs can leave a runt clock phase.
+     - low
+     - CLK_SEL may change only while RST_N is low (datasheet port table).
+     - Port rule in the README. No bench case switches CLK_SEL yet.
+   * - R2-1
+     - At fast and 1 mA the limit cycle runs 1,1,0,0 or longer, so five
+       inversions on successive clocks never happen and the stored level
+       leaks away.
+     - high
+     - The controller counts clocks since the last auto-zero, not since the
+       last inversion. At 127 it raises AZ at the next decision of VREG above
+       VREF, or at once if UP has not inverted since.
+     - ctrl bench: limit cycles of period four and six, and long runs.
+   * - R2-2
+     - A load ramp that starts with an auto-zero pulse droops most, and a
+       bench that ramps at an arbitrary phase can miss it.
+     - medium
+     - The loop bench starts its ramp at the first SW pulse after 11 us, at
+       every corner. The droop estimate in doc/sizing.md uses the resistance at
+       the settled code.
+     - loop bench (droop row); it prints ramp_on_sw.
+   * - R2-3
+     - A late comparator decision, racing the falling edge, can load a mix of
+       code + 1 and code - 1 into the code register (128 becoming 0 or 254).
+     - medium
+     - The comparator decides at the falling edge of CLK, one flip-flop in the
+       controller captures UP at the rising edge, and the code steps from it at
+       the next falling edge. The loop delay grows by half a period.
+     - ctrl bench (code steps from the captured decision); comp bench
+       (tdec_ns).
+   * - R2-4
+     - A swapped trim bit or a reversed trim sign in the top level would not
+       move any figure at trim 0000.
+     - medium
+     - Whole-regulator runs at trim codes 0001, 0010 and 1100 against the
+       model's prediction.
+     - Not built yet (listed as pending).

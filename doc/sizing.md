@@ -1,0 +1,102 @@
+# Hand sizing of the loop
+
+These are the first-order numbers that set the unit current, the preamplifier
+gain, the resting and top clock rates, the timing capacitor and the energy per
+clock. They were worked out before the transistors were tuned, and the block
+figures quoted here come from the block benches at each corner (run named in
+each table). The binding case is 1 mA at the fast corner (design review DR3),
+and the top rate is bounded by the controller's timing (DR8).
+
+## Array step and output time constant
+
+With the array in deep triode, its output resistance at a fixed code is about
+(VIN - VREG)/I_load. One LSB then moves VREG by
+
+    dV_lsb = I_u (VIN - VREG) / I_load
+
+and the output settles with tau = C (VIN - VREG) / I_load on the 500 pF.
+The unit current is the power stage bench's iu_ua (VREG at 1.0 V).
+
+| corner | VIN | I_u | load | R_out | dV_lsb | tau |
+|---|---|---|---|---|---|---|
+| tt | 1.20 V | 97.6 uA | 5 mA | 40 ohm | 3.9 mV | 20 ns |
+| tt | 1.20 V | 97.6 uA | 1 mA | 200 ohm | 19.5 mV | 100 ns |
+| slow | 1.14 V | 58.9 uA | 5 mA | 28 ohm | 1.6 mV | 14 ns |
+| slow | 1.14 V | 58.9 uA | 1 mA | 140 ohm | 8.2 mV | 70 ns |
+| fast | 1.32 V | 193.8 uA | 5 mA | 64 ohm | 12.4 mV | 32 ns |
+| fast | 1.32 V | 193.8 uA | 1 mA | 320 ohm | 62.0 mV | 160 ns |
+
+Full scale at slow is 255 I_u = 14.7 mA, above the 13 mA that the 10 mA step
+needs with margin. I_u at fast is twice the tt value rather than the planned
+1.6 times, because the dropout grows from 0.2 V to 0.32 V as well as the
+drive. The power stage bench prints these as iu_ua and ifs_ma.
+
+## Top clock rate
+
+The array tracks the 10 uA/ns ramp only if I_u f_max >= 10 uA/ns:
+
+| corner | I_u | f_max needed | f_max allowed |
+|---|---|---|---|
+| tt | 97.6 uA | 102 MHz | 250 MHz |
+| slow | 58.9 uA | 170 MHz | 250 MHz |
+| fast | 193.8 uA | 52 MHz | 250 MHz |
+
+So the VCO's top rate (CLK, after the divide by two) has to sit between
+170 MHz at slow and 250 MHz at fast. The pair's current is clamped by a
+series limiter fed from the resistor reference, so f_max follows that
+reference and not the pair's drive. The raw oscillator runs at twice f_max,
+so with f = (Ip + In)/(Cc V_LH), a clamp of 20 uA and Cc V_LH of about 45 fC
+give a raw 440 MHz. Cc is therefore a few tens of fF.
+
+## Preamplifier gain and the slow band
+
+The VCO law is f(e) = f_rest cosh(G k e / (n V_T)) until the clamp, with
+err = VREG - VREF, k about 0.87 the coupling ratio and n V_T about 36 mV. With
+G = 10, a 10 mV error gives an argument of 2.4 and f about 5.6 f_rest, and
+a 50 mV error saturates the pair (argument 12). The slow band, where f stays
+under twice f_rest, is about +-5 mV wide, so at 5 mA (dV_lsb of 1.6 to 12 mV)
+the limit cycle spans one to three LSB and the clock rests between steps.
+The preamplifier bench measures G between 9.7 and 10.3 over the three
+corners, with stage 2 at -1.04.
+
+At 1 mA and fast the LSB step is 62 mV, far outside the slow band, so the
+limit cycle drives the VCO towards f_max on every step. This is the case that
+sets the current efficiency at 1 mA (below).
+
+## Resting clock
+
+The rest rate is f_rest = 2 I_rest / (2 Cc V_LH) for CLK. With I_rest of
+50 nA per device and Cc V_LH of 45 fC, f_rest is about 1.1 MHz. The plan's
+window is 0.3 to 2 MHz at tt and a spread of at most 5x across corners; the
+reference resistor is rppd for its small spread.
+
+## Energy per clock and efficiency
+
+| part | budget | block figure (tt) |
+|---|---|---|
+| controller | 0.35 pJ | not measured (d_cosim draws no current) |
+| VCO and Schmitt | 0.15 pJ | vco bench |
+| comparator | 0.05 pJ | 0.25 pJ (comp bench, e_fj) |
+| drivers, per code step | 0.05 pJ | 0.024 pJ (power stage bench, e_step_fj) |
+
+The comparator is five times its budget, so a clock costs about 0.8 pJ
+instead of 0.6 pJ. The clocked current is E f / VIN. At 1 mA the efficiency
+of 95 % allows 52 uA of quiescent current; with 6 uA static and 0.8 pJ per
+clock at 1.2 V, the mean clock must stay under about 70 MHz. At 10 mA the
+99.5 % row allows 50 uA, the same bound. Whether the 1 mA, fast limit cycle
+keeps its mean rate under that bound is for the model (efficiency rows), which
+is not built yet.
+
+## Droop
+
+The droop has three parts: the ESR (1 ohm times 5 mA, 5 mV), the drop on
+R_out while the array lags the ramp, and the auto-zero pulse when one
+falls at the start of the ramp. Taking the worst alignment, the VCO rests for
+the pulse (118 to 174 ns over corners) and then needs a few clocks to reach
+f_max, so t_d is about 250 ns. The lag is then 10 uA/ns times 250 ns, 2.5 mA.
+The array's resistance at the settled 5 mA code is (VIN - VREG)/5 mA, and it
+rises as the pMOS leave deep triode, so the drop is at least 2.5 mA times
+R_out: 100 mV at tt and 160 mV at fast, plus the ESR. A square-law estimate at
+fast gives about 190 mV at 250 ns, which is above the specification's 180 mV.
+The loop bench therefore starts its ramp at an SW pulse at every corner, so
+that the droop row judges this case.
