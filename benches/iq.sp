@@ -28,17 +28,18 @@ xdut vin 0 vref vreg rst_n clk_ext clk_sel trim0 trim1 trim2 trim3 dldo
 * code walks down to 0 with VREG at VREF rather than stranded above it.
 resr vreg cap 1
 cload cap 0 500p
-vprog prog 0 pwl(0 5m 6u 5m 8u 0 20u 0 20.5u 5m)
+vprog prog 0 pwl(0 5m 4u 5m 5u 0 11u 0 11.5u 5m)
 bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
 
-.tran 0.2n 24u 0 1n
+.save v(vreg) v(vref) v(vin) v(xdut.parkp) i(vsup)
+.tran 0.2n 13.5u 0 0.1n
 
-.meas tran isup avg i(vsup) from=10u to=20u
-.meas tran vref_rest avg v(vref) from=18u to=20u
-.meas tran park_p avg v(xdut.parkp) from=10u to=20u
-.meas tran vin_rest avg v(vin) from=10u to=20u
-.meas tran vreg_rest avg v(vreg) from=18u to=20u
-.meas tran vreg_min min v(vreg) from=20u to=24u
+.meas tran isup avg i(vsup) from=7u to=11u
+.meas tran vref_rest avg v(vref) from=9u to=11u
+.meas tran park_p avg v(xdut.parkp) from=7u to=11u
+.meas tran vin_rest avg v(vin) from=7u to=11u
+.meas tran vreg_rest avg v(vreg) from=9u to=11u
+.meas tran vreg_min min v(vreg) from=11u to=13.5u
 .meas tran iq_ua param='-1e6 * isup'
 .meas tran err_rest_mv param='1000 * (vreg_rest - vref_rest)'
 .meas tran park_frac param='park_p / vin_rest'

@@ -31,10 +31,11 @@ cload cap 0 500p
 bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
 
 * Load program: 5 mA, then a 500 ns ramp to 10 mA, 5 us at 10 mA and a ramp back.
-* The ramp starts at the first auto-zero pulse after 11 us, where the VCO rests
-* and the droop is worst; if none comes by 19 us it starts there.
-varm arm 0 pwl(0 0 11u 0 11.0001u {vdd})
-vlate late 0 pwl(0 0 19u 0 19.0001u {vdd})
+* The ramp starts at the first auto-zero pulse after 8 us, where the VCO rests
+* and the droop is worst; if none comes by 12 us it starts there, and
+* ramp_on_sw says which.
+varm arm 0 pwl(0 0 8u 0 8.0001u {vdd})
+vlate late 0 pwl(0 0 12u 0 12.0001u {vdd})
 atrig [arm xdut.sw late] [d_arm d_sw d_late] trig_in
 .model trig_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 aff d_arm d_sw d_late null d_go null trig_ff
@@ -47,12 +48,12 @@ rramp ramp 0 1e12
 bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 10)))
 
 .control
+save v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n) v(go) v(ramp)
 stop when v(ramp) > 21
-tran 0.2n 30u 0 0.1n
+tran 0.2n 24u 0 0.1n
 meas tran ramp_start when v(go)=0.5 rise=1
-let ramp_on_sw = ramp_start < 18.99u
+let ramp_on_sw = ramp_start lt 11.99e-6
 print ramp_on_sw
-linearize v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n)

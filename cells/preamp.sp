@@ -69,12 +69,12 @@ XRD D RB VIN VSS preamp_inv
 * the cell and are kept apart here so that a testbench can break the loop.
 * The nMOS side is starved by a tail whose gate sits at VREF, which sets the
 * current against supply and temperature without a bias branch. The pMOS then
-* carries the whole gain in weak inversion, and the nMOS input device acts as
-* a cascode of the tail.
+* carries the whole gain, and the nMOS input device acts as a cascode of the
+* tail.
 .subckt preamp_stage1 VIN VSS VREF VREG SW SWB SWA SWAB X G VAP
 
 * inverter
-XP1 VAP G VIN VIN sg13_lv_pmos w=10u l=0.5u ng=2 $ weak inversion at 1.5 uA (gm/Id near 25), L for an open-loop gain over 100 with little gate leakage
+XP1 VAP G VIN VIN sg13_lv_pmos w=3u l=0.5u $ near moderate inversion at 1.5 uA, so VAP rests about 0.4 V below VIN and can still rise for an undershoot
 XN1 VAP G T VSS sg13_lv_nmos w=2u l=1u $ weak inversion, cascodes the tail
 XN2 T VREF VSS VSS sg13_lv_nmos w=0.15u l=9.5u $ tail about 1.5 uA with its gate at VREF
 
@@ -90,14 +90,14 @@ XP5 A SWA VREG VIN sg13_lv_pmos w=1u l=0.13u $ a few kohm against Cin
 
 * gain setting capacitors
 XCIN X A cap_cmim w=18.26u l=18.26u $ 0.5 pF, the low end keeps the reset loop fast
-XCF X VAP cap_cmim w=5.1u l=5.1u $ 39 fF, which with about 6 fF of overlap from XP1 and XN1 and the 8 % loss to finite loop gain gives 10
+XCF X VAP cap_cmim w=5.1u l=5.1u $ 39 fF, which with the overlap of XP1 and XN1 and the loss to finite loop gain gives about 10
 .ends preamp_stage1
 
-* Stage 2. Both devices sit in weak inversion at the same current density, so
-* the gain is the ratio of their slope factors, close to -1.
+* Stage 2. Both devices sit near weak inversion at a similar current density,
+* so the gain is close to the ratio of their slope factors, about -1.
 .subckt preamp_stage2 VIN VSS VAP VAN
-XP6 VAN VAP VIN VIN sg13_lv_pmos w=2u l=0.5u $ a fifth of XP1, mirrors it at 0.3 uA
-XN6 VAN VAN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ a quarter of XP6 in W/L, since the nMOS carries about 4x the current per square at equal inversion
+XP6 VAN VAP VIN VIN sg13_lv_pmos w=0.6u l=0.5u $ a fifth of XP1, mirrors it at 0.3 uA
+XN6 VAN VAN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ narrow, so VAN rests higher and can fall further. The gain rises to about 1.1, inside the 25 % window
 .ends preamp_stage2
 
 .subckt preamp VIN VSS VREF VREG AZ RSTB VAP VAN SW

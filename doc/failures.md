@@ -29,3 +29,85 @@ series AC source, with 1 Gohm from VAP holding the bias.
 **Reset time constant read from the wrong interval.** The fit window ran into
 the kick on VAP when the switch opens. The window now ends 2 ns before SW
 falls.
+
+## VCO
+
+**Oscillator never started.** The operating point landed on the metastable
+point of the reset loop (internal nodes near 0.62 V, 27 uA drawn), and the
+transient stayed there. A hold device now clamps the detector while SW is
+high, so the VCO stops during every auto-zero and starts from a defined state.
+
+**"Timestep too small" at a firing.** Every bench that contains the VCO
+stopped at a firing of the Schmitt trigger whenever the maximum time step was
+0.2 ns or more. A six-transistor Schmitt relaxation oscillator with any
+flip-flop behind it reproduces it, and no simulator option (iteration limit,
+gmin, tolerances, cshunt, rshunt, trap or gear order) cured it. The benches run
+with a 0.1 ns maximum step, which makes them slow; the cause is not found.
+
+**Stall at a low rest current.** The detector's 50 nA keeper was larger than
+the pair's rest current, so Cc never reached the threshold. The keeper is now
+about 6 nA.
+
+**Resting rate of 2.4 to 5.5 MHz.** Drain-induced barrier lowering puts the
+pair about five times above the replica's current, because the pair's drains
+sit far lower than the diode-connected replica's. The replica sink was cut to
+about 8 nA.
+
+**Weak undershoot side (fn50 of 38 to 51 MHz against fp50 of 158 to 245 MHz).**
+The preamplifier's outputs rest at VAP 0.84 V and VAN 0.30 V at tt, so VAN can
+fall only 0.3 V and the In device gets too little gate drive.
+
+**Top rate of 260 to 302 MHz.** The series limiter clamps too softly. It was
+cut from 25 to 20 units of the reference.
+
+## Comparator
+
+**Flip points not monotonic in the trim code.** The first NAND latch loaded
+OUT1 and OUT2 differently depending on the last decision. Equal inverters now
+buffer both sides into a NOR latch.
+
+**Trim step above 20 mV.** The 0.3/0.5 um trim devices were too strong at the
+input's overdrive. They are now minimum width with the length set against the
+step.
+
+**Decision time of 1.10 ns at slow.** The falling UP path ran through four
+gates. UP is now NOR(QB, S1), two gates from the latch.
+
+**Offset sigma of 15.9 mV over 30 samples.** The minimum-length reset devices
+mismatched, and the input pair had too little integration gain. Resets at
+L = 0.5 um and a 5 um input pair give 6.2 mV.
+
+**Trim lost at slow.** Resets at L = 1 um did not finish within the half
+period, so decisions stuck. They are now wider at L = 0.5 um.
+
+**Offset read 4.7 mV off at fast.** The first decision after the operating
+point starts with the tail and trim sources floating. The bench's bisection
+reads the second decision.
+
+**Noise analysis does not converge.** The latch's balanced point is unstable,
+so .noise fails, and an ngspice error voids the run. The noise estimate is
+still missing.
+
+## Power stage
+
+**Driver delays spread from 95 to 194 ps.** One three-stage taper cannot serve
+loads from 1 to 128 um. The low bits now use longer channels, and each bit's
+widths were tuned, which gives 7 ps of skew at tt.
+
+## Whole loop
+
+**Transient stopped 0.4 us after reset release.** This is the VCO's firing
+problem above. The loop bench now runs with a 0.1 ns maximum step, at about
+18 CPU-minutes a corner against the plan's 8.
+
+**Droop of 214 mV at tt.** The first complete run regulated (err_mv -2.2,
+ripple 14.7 mV, start-up 1.5 us), but the ramp drew 214 mV. The clock peaked
+at 147 MHz and only on the overshoot side; on undershoot the In device reaches
+just 38 MHz (the weak undershoot side of the VCO above), so the array slewed at
+about 4 uA/ns against the load's 10 uA/ns.
+
+**No auto-zero pulse within 8 us of steady state.** At 5 mA the limit cycle
+rarely gives five inversions in a row, so the next auto-zero comes only
+127 clocks after the last one, about 60 us at the resting clock. The bench
+waits 4 us for a pulse and otherwise ramps without one, and says so in
+ramp_on_sw.
