@@ -3,15 +3,15 @@ loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
 .include $ROOT/cells/dldo.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
-* Supply ramps in 1 us; reset is released at 2 us
-vsup sup 0 pwl(0 0 1u {vdd})
+* Supply ramps in 0.5 us; reset is released at 1 us
+vsup sup 0 pwl(0 0 0.5u {vdd})
 rsup sup vin 0.2
 cin vin 0 1n
 vref_src ref 0 {vref}
 rref ref vref 1k
 cref vref 0 10p
 
-vrst rst 0 pwl(0 0 2u 0 2.0001u {vdd})
+vrst rst 0 pwl(0 0 1u 0 1.0001u {vdd})
 rrst rst rst_n 50
 vclk_sel sel 0 0
 rsel sel clk_sel 50
@@ -31,11 +31,11 @@ cload cap 0 500p
 bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
 
 * Load program: 5 mA, then a 500 ns ramp to 10 mA, 5 us at 10 mA and a ramp back.
-* The ramp starts at the first auto-zero pulse after 8 us, where the VCO rests
-* and the droop is worst; if none comes by 12 us it starts there, and
+* The ramp starts at the first auto-zero pulse after 5 us, where the VCO rests
+* and the droop is worst; if none comes by 7 us it starts there, and
 * ramp_on_sw says which.
-varm arm 0 pwl(0 0 8u 0 8.0001u {vdd})
-vlate late 0 pwl(0 0 12u 0 12.0001u {vdd})
+varm arm 0 pwl(0 0 5u 0 5.0001u {vdd})
+vlate late 0 pwl(0 0 7u 0 7.0001u {vdd})
 atrig [arm xdut.sw late] [d_arm d_sw d_late] trig_in
 .model trig_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 aff d_arm d_sw d_late null d_go null trig_ff
@@ -50,9 +50,9 @@ bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 10
 .control
 save v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n) v(go) v(ramp)
 stop when v(ramp) > 21
-tran 0.2n 24u 0 0.1n
+tran 0.2n 18.5u 0 0.1n
 meas tran ramp_start when v(go)=0.5 rise=1
-let ramp_on_sw = ramp_start lt 11.99e-6
+let ramp_on_sw = ramp_start lt 6.99e-6
 print ramp_on_sw
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ import numpy as np
 from dldo import waveform as wf
 
 BAND = 0.020            # settling band, V
-STEADY = 4e-6           # steady window before the ramp, s
+STEADY = 3e-6           # steady window before the ramp, s
 TAIL = 2e-6             # window for the new mean after a step, s
 
 

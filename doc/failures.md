@@ -53,12 +53,28 @@ pair about five times above the replica's current, because the pair's drains
 sit far lower than the diode-connected replica's. The replica sink was cut to
 about 8 nA.
 
-**Weak undershoot side (fn50 of 38 to 51 MHz against fp50 of 158 to 245 MHz).**
-The preamplifier's outputs rest at VAP 0.84 V and VAN 0.30 V at tt, so VAN can
-fall only 0.3 V and the In device gets too little gate drive.
+**Weak undershoot side (fn50 of 38 to 51 MHz against fp50 of 158 to 245 MHz,
+ratio_min 29 to 31).** The preamplifier's outputs rested at VAP 0.84 V and
+VAN 0.30 V at tt, so VAP could rise only 0.36 V and VAN fall only 0.3 V, and
+the In device got too little gate drive. Stage 1's pMOS was cut from 10u/0.5u
+to 3u/0.5u, which moves it towards moderate inversion and lowers VAP's rest
+level by 50 to 60 mV, and stage 2's diode was narrowed to 0.15u/0.6u, which
+raises VAN's rest level by about 40 mV. ratio_min is now 40 to 43 and fn50
+51 MHz at tt. Two bolder steps were rejected: stage 1's pMOS at 0.5u/2u pushed
+the tail into triode and stretched the reset time constant to about 55 ns, and
+2u/1u gave 43 ns at slow. A 0.15u/1u diode took stage 2's gain to -1.35.
 
-**Top rate of 260 to 302 MHz.** The series limiter clamps too softly. It was
-cut from 25 to 20 units of the reference.
+**Top rate of 260 to 302 MHz.** The series limiter clamped too softly. It is
+now 14 units of the reference, which gives 231, 193 and 236 MHz at tt, slow
+and fast.
+
+**The firing problem is not a circuit structure.** With the gate drives
+stepped from sources, a VCO-only deck stalls within 2 us at a 1 ns step. The
+stall moved but stayed when the snap-back feedback was removed, when the
+flip-flop was clocked from an ideal pulse, with 2 fF on every stack node, with
+an ideal supply, and with trap. Every stall starts at a fast edge reached with
+steps near 1 ns, and Newton then fails down to delmin. The 0.1 ns maximum step
+stays in every bench that holds the VCO.
 
 ## Comparator
 
