@@ -54,7 +54,9 @@ the table says so, and the item is on the pending list (signoff/pending).
      - medium
      - PARKP cuts only the Ip device and PARKN only the In device; the
        preamplifier keeps amplifying.
-     - iq bench, wake_droop_mv.
+     - iq bench, wake_droop_mv. It reads 784 mV at tt: with VREG 23 mV above
+       VREF at code 0 the In device is nearly off, so the clock almost stops
+       until VREG has fallen through VREF. Still open and listed.
    * - DR6
      - An auto-zero pulse shorter than the reset loop's time constant leaves
        most of the error stored, and a pulse at the start of a droop adds its
@@ -102,10 +104,13 @@ the table says so, and the item is on the pending list (signoff/pending).
      - A load ramp that starts with an auto-zero pulse droops most, and a
        bench that ramps at an arbitrary phase can miss it.
      - medium
-     - The loop bench starts its ramp at the first SW pulse after 11 us, at
-       every corner. The droop estimate in doc/sizing.md uses the resistance at
-       the settled code.
-     - loop bench (droop row); it prints ramp_on_sw.
+     - The loop bench starts its ramp at the first SW pulse after 5 us, at
+       every corner, and at 7 us if none comes. The droop estimate in
+       doc/sizing.md uses the resistance at the settled code.
+     - loop bench (droop row), which prints ramp_on_sw. At 5 mA the limit
+       cycle seldom gives five inversions in a row, so no pulse came in the
+       window at any corner run so far and the ramp fell back to 7 us. The
+       case is still open and listed.
    * - R2-3
      - A late comparator decision, racing the falling edge, can load a mix of
        code + 1 and code - 1 into the code register (128 becoming 0 or 254).

@@ -25,7 +25,40 @@ Design of Digital LDO With Non-linear Symmetric Frequency Generation"
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no block
+is drawn yet), from `signoff sim signoff/dldo.toml BENCH --corner C` on the
+cells as committed. The limits are the specification's, or the plan's block
+budgets where the specification has no row (marked "plan"). The model, the
+trim procedure, the controller's flow and the drawn core are not built yet;
+signoff/pending lists them with every figure that is not met.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -1.45 | -0.86 | FAST_ERR | loop |
+| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (stretch 120) | 161 | 166 | FAST_DROOP | loop |
+| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt | 14.7 | 6.1 | FAST_RIPPLE | loop |
+| settling after each step (settle_us) | at most 5 us | 0.97 | 1.52 | FAST_SETTLE | loop |
+| start-up from reset release (startup_us) | at most 10 us | 1.16 | 1.79 | FAST_STARTUP | loop |
+| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 3.3, 133 | 1.8, 187 | FAST_FCLK | loop |
+| VCO rate at 50 mV over rest (ratio_min) | at least 30 | 41.5 | 40.4 | 42.5 | vco |
+| VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (plan) | 0.95 | 1.02 | 0.86 | vco |
+| VCO top rate (fmax_mhz) | at most 250 MHz (plan) | 231 | 193 | 236 | vco |
+| VCO resting rate (f0_mhz) | 0.3 to 2 MHz at tt (plan) | 1.22 | 0.93 | 1.69 | vco |
+| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.098 | | | vcomin |
+| preamplifier phase margin (pm_deg) | at least 60 deg | 93.6 | 89.8 | 93.9 | preamp |
+| stage 1 gain (gain), stage 2 gain (a2) | 8 to 12, -0.75 to -1.25 (plan) | 10.25, -1.11 | 10.45, -1.11 | 9.99, -1.14 | preamp |
+| reset time constant, SW width (tau_ns, sw_ns) | SW at least 5 tau at slow (plan) | 24.7, 145 | 28.7, 174 | 24.6, 118 | preamp |
+| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 7.98 | | | iq |
+| droop on waking from code 0 (wake_droop_mv) | (design review DR5) | 784 | | | iq |
+| comparator offset sigma, trim step | 8 mV, 3 to 5 mV (plan) | 6.2 (30 samples), 4.28 | 2.40 | 7.26 | comp |
+| comparator decision at 1 mV (tdec_ns) | at most 1 ns (plan) | 0.63 | 0.93 | 0.45 | comp |
+| array unit and full-scale current (iu_ua, ifs_ma) | full scale above 13 mA at slow (plan) | 97.6, 24.2 | 58.9, 14.7 | 193.8, 47.7 | pstage |
+| driver skew (skew_ps) | at most 50 ps (plan) | 7.3 | 23.9 | 27.9 | pstage |
+| controller bench (failures, checks), reset test (reset_unknown) | 0, at least 1000, 0 | 0, 30014, 0 | | | ctrl |
+
+The loop bench ramps its load at an auto-zero pulse if one comes between 5 and
+7 us, and otherwise at 7 us; in these runs none came, so the worst alignment
+of design review R2-2 is not judged yet (ramp_on_sw = 0).
 
 ## Blocks
 
