@@ -16,6 +16,7 @@ from dldo import waveform as wf
 BAND = 0.020            # settling band, V
 STEADY = 3e-6           # steady window before the ramp, s
 TAIL = 2e-6             # window for the new mean after a step, s
+HOLD = 1e-6             # time in band before a window ends that counts as settled, s
 
 
 def timeline(data):
@@ -59,15 +60,15 @@ def figures(data):
         "overshoot_mv": 1e3 * (float(np.max(vreg[wf.window(time, down, end)])) - reference),
     }
 
-    settled = wf.last_outside(time, error, 0.0, BAND, release, up)
+    settled = wf.last_outside(time, error, 0.0, BAND, release, up, HOLD)
     found["startup_us"] = math.nan if settled is None else 1e6 * (settled - release)
 
     settle = []
     for start, stop in ((up, down), (down, end)):
         level = wf.mean(time, vreg, stop - TAIL, stop)
-        done = wf.last_outside(time, vreg, level, BAND, start, stop)
+        done = wf.last_outside(time, vreg, level, BAND, start, stop, HOLD)
         settle.append(math.nan if done is None else done - start)
-    found["settle_us"] = 1e6 * max(settle)
+    found["settle_us"] = math.nan if any(map(math.isnan, settle)) else 1e6 * max(settle)
 
     edges = wf.crossings(time, clock, times["level"])
     found["fclk_rest_mhz"] = 1e-6 * wf.rate(edges, up - STEADY, up)

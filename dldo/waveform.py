@@ -60,18 +60,19 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def last_outside(time, value, center, band, start, stop):
+def last_outside(time, value, center, band, start, stop, hold):
     """Time after which value stays within center +- band in [start, stop); start if it always did.
 
-    None if it is outside at the end of the window."""
+    None unless it then stays inside for at least hold before the window ends."""
     mask = window(time, start, stop)
     outside = np.abs(value[mask] - center) > band
-    if outside[-1]:
-        return None
     if not outside.any():
         return start
     last = np.nonzero(outside)[0][-1]
-    return float(time[mask][last + 1])
+    if last + 1 >= len(outside):
+        return None
+    settled = float(time[mask][last + 1])
+    return settled if stop - settled >= hold else None
 
 
 def rate(edges, start, stop):

@@ -106,3 +106,18 @@ def test_truncated_row_fails(tmp_path):
     text[10] = " ".join(text[10].split()[:-1])
     path.write_text("\n".join(text) + "\n")
     assert loop_figures.main(["x", str(path)]) == 1
+
+
+def test_start_that_settles_only_at_the_window_end_is_not_a_number():
+    # In band again 0.5 us before the ramp, less than the hold time
+    assert math.isnan(loop_figures.figures(synthetic(startup=9.5e-6))["startup_us"])
+
+
+@pytest.mark.parametrize("span", [(12.1e-6, 17.0e-6), (17.1e-6, 22e-6)])
+def test_one_unsettled_step_makes_settle_not_a_number(span):
+    # A 50 mV limit cycle, wider than the band, through one step's window only
+    data = synthetic()
+    time = data["time"]
+    inside = (time >= span[0]) & (time < span[1])
+    data["v(vreg)"] = data["v(vreg)"] + np.where(inside, 0.025 * np.sign(np.sin(2 * np.pi * 2e6 * time)), 0.0)
+    assert math.isnan(loop_figures.figures(data)["settle_us"])

@@ -34,12 +34,12 @@ signoff/pending lists them with every figure that is not met.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -1.45 | -0.86 | FAST_ERR | loop |
-| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (stretch 120) | 161 | 166 | FAST_DROOP | loop |
-| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt | 14.7 | 6.1 | FAST_RIPPLE | loop |
-| settling after each step (settle_us) | at most 5 us | 0.97 | 1.52 | FAST_SETTLE | loop |
-| start-up from reset release (startup_us) | at most 10 us | 1.16 | 1.79 | FAST_STARTUP | loop |
-| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 3.3, 133 | 1.8, 187 | FAST_FCLK | loop |
+| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -1.45 | -0.86 | -9.98 | loop |
+| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (stretch 120) | 161 | 166 | 179.7 | loop |
+| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt | 14.7 | 6.1 | 112 | loop |
+| settling after each step (settle_us) | at most 5 us | 0.97 | 1.52 | not settled | loop |
+| start-up from reset release (startup_us) | at most 10 us | 1.16 | 1.79 | not settled | loop |
+| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 3.3, 133 | 1.8, 187 | 45.8, 201 | loop |
 | VCO rate at 50 mV over rest (ratio_min) | at least 30 | 41.5 | 40.4 | 42.5 | vco |
 | VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (plan) | 0.95 | 1.02 | 0.86 | vco |
 | VCO top rate (fmax_mhz) | at most 250 MHz (plan) | 231 | 193 | 236 | vco |
@@ -56,7 +56,10 @@ signoff/pending lists them with every figure that is not met.
 | driver skew (skew_ps) | at most 50 ps (plan) | 7.3 | 23.9 | 27.9 | pstage |
 | controller bench (failures, checks), reset test (reset_unknown) | 0, at least 1000, 0 | 0, 30014, 0 | | | ctrl |
 
-The loop bench ramps its load at an auto-zero pulse if one comes between 5 and
+At fast one LSB moves VREG by 12 mV at 5 mA, outside the VCO's slow band, so
+the limit cycle runs at about 46 MHz with 112 mV peak to peak; VREG then never
+stays within 20 mV long enough for start-up and settling to count, and both
+rows are pending there. The loop bench ramps its load at an auto-zero pulse if one comes between 5 and
 7 us, and otherwise at 7 us; in these runs none came, so the worst alignment
 of design review R2-2 is not judged yet (ramp_on_sw = 0).
 
