@@ -127,3 +127,17 @@ rarely gives five inversions in a row, so the next auto-zero comes only
 127 clocks after the last one, about 60 us at the resting clock. The bench
 waits 4 us for a pulse and otherwise ramps without one, and says so in
 ramp_on_sw.
+
+**Limit cycle of 112 mV at fast and 5 mA.** At fast one LSB moves VREG by
+about 12 mV at 5 mA, wider than the VCO's slow band of a few millivolts, so
+every step drives the clock fast (46 MHz on average) and the code overshoots
+by several LSB. The mean error is -9.98 mV, just inside the limit, and
+start-up and settling never meet the 20 mV band there. No fix yet; a smaller
+unit current at fast or a lower preamplifier gain would both trade against
+the droop, and the model is the place to size them.
+
+**Start-up read 6.0 us at fast from a window that ended in the band.** The
+first measurement took the last excursion before the ramp, so a limit cycle
+that happened to be inside the band at the window's end counted as settled.
+Settling now needs 1 us inside the band before the window ends, and one
+unsettled step voids settle_us.
