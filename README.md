@@ -63,6 +63,12 @@ rows are pending there. The loop bench ramps its load at an auto-zero pulse if o
 7 us, and otherwise at 7 us; in these runs none came, so the worst alignment
 of design review R2-2 is not judged yet (ramp_on_sw = 0).
 
+The whole `.ci/run` took 33 minutes on 8 cores on a clean clone (signoff's
+spec check 1528 s, faults 189 s), and it reproduced every loop figure above
+exactly. The slowest benches are the loop at fast (about 30 CPU-minutes) and
+at tt and slow (about 18 each), the iq bench (about 12) and each vcomin sample
+(about 2); all are bound by the 0.1 ns step that the VCO needs.
+
 ## Blocks
 
 | block | source | function |
