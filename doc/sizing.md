@@ -98,5 +98,7 @@ The array's resistance at the settled 5 mA code is (VIN - VREG)/5 mA, and it
 rises as the pMOS leave deep triode, so the drop is at least 2.5 mA times
 R_out: 100 mV at tt and 160 mV at fast, plus the ESR. A square-law estimate at
 fast gives about 190 mV at 250 ns, which is above the specification's 180 mV.
-The loop bench therefore starts its ramp at an SW pulse at every corner, so
-that the droop row judges this case.
+The loop bench therefore waits for an SW pulse before it ramps, at every
+corner. At 5 mA none came within its 2 us window at tt, slow or fast, so the
+measured droops (161, 166 and 180 mV in the loop bench) are for a ramp that
+misses the pulse, and the worst alignment is still open.
