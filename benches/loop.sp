@@ -3,32 +3,8 @@ loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
 .include $ROOT/cells/dldo.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
-* Supply ramps in 0.5 us; reset is released at 1 us
-vsup sup 0 pwl(0 0 0.5u {vdd})
-rsup sup vin 0.2
-cin vin 0 1n
-vref_src ref 0 {vref}
-rref ref vref 1k
-cref vref 0 10p
-
-vrst rst 0 pwl(0 0 1u 0 1.0001u {vdd})
-rrst rst rst_n 50
-vclk_sel sel 0 0
-rsel sel clk_sel 50
-vclk_ext ext 0 0
-rext ext clk_ext 50
-vtrim tr 0 0
-rtrim0 tr trim0 50
-rtrim1 tr trim1 50
-rtrim2 tr trim2 50
-rtrim3 tr trim3 50
-
-xdut vin 0 vref vreg rst_n clk_ext clk_sel trim0 trim1 trim2 trim3 dldo
-
-* Load: 500 pF with 1 ohm ESR, sink with compliance (none below 0.2 V)
-resr vreg cap 1
-cload cap 0 500p
-bsink vreg 0 i = v(prog) * min(1, max(0, (v(vreg) - 0.2) / 0.1))
+.param tsup=0.5u trst=1u
+.include $ROOT/benches/harness.sp
 
 * Load program: 5 mA, then a 500 ns ramp to 10 mA, 5 us at 10 mA and a ramp back.
 * The ramp starts at the first auto-zero pulse after 5 us, where the VCO rests
