@@ -1,10 +1,13 @@
 // Controller of the adaptive-clock digital LDO.
-// The comparator's decision UP is captured at the rising edge of clk in a single
-// flip-flop, and every other register moves at the falling edge: the array code
-// steps by one from that captured decision, saturating at 0 and 255. AZ rises for
-// one clock at reset release, after five successive inversions of UP, and once
-// 127 clocks have passed since the last auto-zero; except where UP has not
-// inverted since then, AZ waits for a decision of VREG above VREF.
+// The comparator decides at the rising edge of clk, and a single flip-flop
+// captures its decision UP at the falling edge. The array code is a latch that
+// is open while clk is low and shows the stored code stepped by one towards
+// that decision, saturating at 0 and 255, so the step lands half a period after
+// its decision; the stored code takes the latch's value at the rising edge. AZ
+// moves at the rising edge: it rises for one clock after reset release, after
+// five successive inversions of UP and once 127 clocks have passed since the
+// last auto-zero; except where UP has not inverted since then, AZ waits for a
+// decision of VREG above VREF.
 
 module dldo_ctrl (
     input  logic       clk,
@@ -19,20 +22,45 @@ module dldo_ctrl (
     localparam int unsigned INVERSIONS = 5;
     localparam int unsigned AZ_PERIOD  = 127;
 
-    // Only this flip-flop samples the comparator, so a late decision cannot
-    // split the code bits between code + 1 and code - 1.
+    // Only this flip-flop samples the comparator, half a period after its
+    // decision, so a late decision cannot split the code bits between
+    // code + 1 and code - 1.
     logic up_q;
+    logic decided;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) up_q <= 1'b0;
-        else        up_q <= up;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_q    <= 1'b0;
+            decided <= 1'b0;
+        end else begin
+            up_q    <= up;
+            decided <= 1'b1;
+        end
     end
 
     // Code step
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)                     code <= 8'd0;
-        else if (up_q && code != 8'hff) code <= code + 8'd1;
-        else if (!up_q && code != 8'h00) code <= code - 8'd1;
+    logic [7:0] stored;
+    logic [7:0] next;
+
+    always_comb begin
+        if (up_q && stored != 8'hff)       next = stored + 8'd1;
+        else if (!up_q && stored != 8'h00) next = stored - 8'd1;
+        else                               next = stored;
+    end
+
+    // The latch is intended: its input depends only on stored and up_q,
+    // which are both steady while it is open. Verilator does not see a latch
+    // behind the asynchronous reset and warns NOLATCH.
+    /* verilator lint_off NOLATCH */
+    always_latch begin
+        if (!rst_n)   code = 8'd0;
+        else if (!clk) code = next;
+    end
+    /* verilator lint_on NOLATCH */
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) stored <= 8'd0;
+        else        stored <= code;
     end
 
     assign park_p = (code == 8'h00);
@@ -53,7 +81,7 @@ module dldo_ctrl (
     wire wanted    = armed || run_done || period_up;
     wire fire      = fire_now || (wanted && !up_q);
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             up_last  <= 1'b0;
             started  <= 1'b0;
@@ -62,7 +90,7 @@ module dldo_ctrl (
             run      <= '0;
             since    <= '0;
             az       <= 1'b0;
-        end else begin
+        end else if (decided) begin
             up_last <= up_q;
             started <= 1'b1;
             az      <= fire;

@@ -59,48 +59,57 @@ module dldo_ctrl_tb;
         end
     endtask
 
-    always @(posedge clk or negedge rst_n) begin
+    // The decision is captured at the falling edge, and the code steps then
+    always @(negedge clk or negedge rst_n) begin
         if (!rst_n) captured <= 1'b0;
         else begin
             decisions.push_back(up);
             captured <= 1'b1;
+            if (up == 1 && model_code < 255) model_code++;
+            else if (up == 0 && model_code > 0) model_code--;
         end
     end
 
     always @(negedge clk) begin
-        if (rst_n && captured) begin
-            if (decisions[$] == 1 && model_code < 255) model_code++;
-            else if (decisions[$] == 0 && model_code > 0) model_code--;
-            model_az = model_fire();
-            if (model_az) az_at.push_back(decisions.size() - 1);
-        end
         #0.5;
-        check("code", code, model_code);
-        check("az", az, model_az);
+        check("code after the falling edge", code, model_code);
         check("park_p", park_p, model_code == 0);
         check("park_n", park_n, model_code == 255);
     end
 
+    // AZ moves at the rising edge, once a decision has been captured
+    always @(posedge clk) begin
+        if (rst_n && decisions.size() > 0) begin
+            model_az = model_fire();
+            if (model_az) az_at.push_back(decisions.size() - 1);
+        end
+        #0.5;
+        check("az", az, model_az);
+        check("code held after the rising edge", code, model_code);
+        #1.4;
+        check("code held through the high phase", code, model_code);
+    end
+
     always #2 clk = ~clk;
 
-    // Stimulus: UP changes away from the rising edge, as the comparator's latch does
+    // Stimulus: UP settles shortly after the rising edge, as the comparator decides
     task automatic hold(int value, int cycles);
         repeat (cycles) begin
-            @(negedge clk);
-            up <= value[0];
+            @(posedge clk);
+            #0.6 up <= value[0];
         end
     endtask
 
     task automatic reset_pulse();
-        @(negedge clk);
-        rst_n <= 1'b0;
+        @(posedge clk);
+        #1 rst_n <= 1'b0;
         model_code = 0;
         model_az = 0;
         decisions.delete();
         az_at.delete();
         #1 check("code in reset", code, 0);
         check("az in reset", az, 0);
-        @(negedge clk);
+        @(posedge clk);
         #1 rst_n <= 1'b1;
     endtask
 
