@@ -6,7 +6,7 @@ loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
 .param tsup=0.5u trst=1u
 .include $ROOT/benches/harness.sp
 
-* Load program: 5 mA, then a 500 ns ramp to 10 mA, 5 us at 10 mA and a ramp back.
+* Load program: 5 mA, then a 500 ns ramp to 10 mA, 4 us at 10 mA and a ramp back.
 * The ramp starts at the first auto-zero pulse after 5 us, where the VCO rests
 * and the droop is worst; if none comes by 7 us it starts there, and
 * ramp_on_sw says which.
@@ -21,12 +21,12 @@ ago [d_go] [go] trig_out
 bclock 0 ramp i = 2u * v(go)
 cramp ramp 0 1p
 rramp ramp 0 1e12
-bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 10)))
+bprog prog 0 v = 5m + 5m * (min(1, max(0, v(ramp))) - min(1, max(0, v(ramp) - 9)))
 
 .control
 save v(vreg) v(vref) v(xdut.clk) v(xdut.sw) v(prog) v(rst_n) v(go) v(ramp)
-stop when v(ramp) > 21
-tran 0.2n 18.5u 0 0.1n
+stop when v(ramp) > 18
+tran 0.2n 16.5u 0 0.1n
 meas tran ramp_start when v(go)=0.5 rise=1
 let ramp_on_sw = ramp_start lt 6.99e-6
 print ramp_on_sw

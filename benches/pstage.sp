@@ -1,10 +1,5 @@
 * pstage testbench: unit and full-scale current, driver skew, carry glitch
 
-* reference, shared by the three copies
-VREFS refsrc 0 {vref}
-RREF refsrc vrefp 1k
-CREF vrefp 0 10p
-
 * static copy, VREG held
 VSUPA supa 0 {vdd}
 RSUPA supa vina 0.2
@@ -26,7 +21,7 @@ RA4 ca4 cpa4 50
 RA5 ca5 cpa5 50
 RA6 ca6 cpa6 50
 RA7 ca7 cpa7 50
-XA vina 0 vrefp rega cpa0 cpa1 cpa2 cpa3 cpa4 cpa5 cpa6 cpa7 pstage
+XA vina 0 rega cpa0 cpa1 cpa2 cpa3 cpa4 cpa5 cpa6 cpa7 pstage
 
 * skew copy, VREG held, one bit pulsed at a time
 VSUPS sups 0 {vdd}
@@ -49,7 +44,7 @@ RS4 cs4 cps4 50
 RS5 cs5 cps5 50
 RS6 cs6 cps6 50
 RS7 cs7 cps7 50
-XS vins 0 vrefp regs cps0 cps1 cps2 cps3 cps4 cps5 cps6 cps7 pstage
+XS vins 0 regs cps0 cps1 cps2 cps3 cps4 cps5 cps6 cps7 pstage
 
 * carry copy, 127 to 128 into the decoupling and a 5 mA sink
 VSUPG supg 0 {vdd}
@@ -71,14 +66,14 @@ RG4 cg4 cpg4 50
 RG5 cg5 cpg5 50
 RG6 cg6 cpg6 50
 RG7 cg7 cpg7 50
-XG ving 0 vrefp regg cpg0 cpg1 cpg2 cpg3 cpg4 cpg5 cpg6 cpg7 pstage
+XG ving 0 regg cpg0 cpg1 cpg2 cpg3 cpg4 cpg5 cpg6 cpg7 pstage
 RESR regg esr 1
 CDEC esr 0 500p
 * The sink stands for the retimer and draws nothing below 0.2 V.
 BLOAD regg 0 i = 5m * min(1, max(0, v(regg) / 0.2))
 
 .control
-save v(supa) i(vrega) i(vsupa) v(xa.vb) v(vins) i(vsups) i(vregs) v(regg)
+save v(supa) i(vrega) v(vins) i(vsups) i(vregs) v(regg)
 + v(cps0) v(cps1) v(cps2) v(cps3) v(cps4) v(cps5) v(cps6) v(cps7)
 + v(xs.g0) v(xs.g1) v(xs.g2) v(xs.g3) v(xs.g4) v(xs.g5) v(xs.g6) v(xs.g7)
 
@@ -103,12 +98,6 @@ foreach vreg 1.0 0.9
     op
     let current = i(vrega)
     set i$code = "$&current"
-    if $code = 0
-      let supply_current = -i(vsupa)
-      set isup0 = "$&supply_current"
-      let bias_gate = v(xa.vb)
-      set vb0 = "$&bias_gate"
-    end
   end
   if $vreg = 1.0
     let iu = $i1 * 1e6
@@ -119,9 +108,6 @@ foreach vreg 1.0 0.9
     echo ifs_ma = $&ifs
     echo dnl_major_lsb = $&dnl
     echo leak_ua = $&leak
-    let ibias = ($isup0 - $i0) * 1e6
-    echo ibias_ua = $&ibias
-    echo vb_v = $vb0
   else
     let iu = $i1 * 1e6
     let ifs = $i255 * 1e3

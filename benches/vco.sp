@@ -53,7 +53,7 @@ VUREG ureg 0 {vref}
 VUHIGH uhigh 0 {vdd}
 RUCODE uhigh ucode0 50
 RUZERO low ucodez 50
-XUNIT vinu 0 vref ureg ucode0 ucodez ucodez ucodez ucodez ucodez ucodez ucodez pstage
+XUNIT vinu 0 ureg ucode0 ucodez ucodez ucodez ucodez ucodez ucodez ucodez pstage
 
 .control
 * The maximum step is 0.1 ns. From 0.2 ns up, the transient stops with

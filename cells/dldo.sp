@@ -5,7 +5,7 @@
 xpreamp VIN VSS VREF VREG AZ RST_N VAP VAN SW preamp
 xvco VIN VSS VAP VAN SW PARKP PARKN CLK_EXT CLK_SEL CLK vco
 xcomp VIN VSS VREF VREG CLK TRIM0 TRIM1 TRIM2 TRIM3 UP comp
-xpstage VIN VSS VREF VREG CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 pstage
+xpstage VIN VSS VREG CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 pstage
 xctrl VIN VSS CLK RST_N UP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 AZ PARKP PARKN dldo_ctrl
 
 * Estimated wire loads, until the core is drawn

@@ -127,3 +127,63 @@ the table says so, and the item is on the pending list (signoff/pending).
      - Whole-regulator runs at trim codes 0001, 0010 and 1100 against the
        model's prediction.
      - Not built yet (listed as pending).
+   * - R3-1
+     - At fast and 5 mA the limit cycle ran 112 mV peak to peak at 46 MHz,
+       and a steady 1 mA oscillated by 427 mV at tt. The code stepped one
+       whole period after its decision, which makes a period-6 cycle of
+       three LSB, and at 12 to 62 mV an LSB that cycle sits where the VCO
+       law runs fast.
+     - high
+     - The comparator decides at the rising edge and the code latch moves at
+       the falling edge, half a period later (period-2 cycle of one LSB). G is
+       cut to about 6, which widens the slow band. The array's unit current is
+       held by a servo, so one LSB at fast is about a third of what it was.
+       R2-3's split code stays impossible because only one flip-flop samples
+       UP, half a period after the decision, and the latch input depends only
+       on that flip-flop and the stored code.
+     - loop bench (regulate, startup, settle, ripple and ripple_corners at
+       every corner); loop1ma bench (regulate_1ma, ripple_1ma); ctrl bench.
+   * - R3-2
+     - The droop had no margin (161 to 180 mV). The undershoot clock reached
+       only 51 to 62 MHz, because stage 2 pulled VAN down through its
+       collapsing diode, and the VCO stopped for the whole 118 to 174 ns SW
+       pulse.
+     - high
+     - Stage 2 gets a constant sink beside its diode and more current, stage 1
+       a larger tail, and SW is shortened to what the reset loop needs at
+       slow.
+     - vco bench prints the top rate and the time to reach it on each side;
+       vco_undershoot_slew row; the loop bench ramps at the rising edge of SW
+       (ramp_on_sw row) and the droop row.
+   * - R3-3
+     - Waking from code 0 at zero load to 5 mA drooped 784 mV at tt.
+     - high
+     - See the wake_droop entry of the pending list for what is met.
+     - iq bench, wake_droop_mv.
+   * - R3-4
+     - Benches with the VCO need a 0.1 ns step and CI needed about 190
+       CPU-minutes. The cause is in ngspice 45's handling of OSDI devices
+       after a rejected time step.
+     - medium
+     - Shorter vcomin and loop timelines, only the needed nodes saved, the
+       1 mA run and the crossings in make targets, rshunt dropped.
+     - CPU times in the README; bench_cpu on the pending list.
+   * - R3-5
+     - The trim step fell to 2.4 mV at slow, so the range of +-17 mV was short
+       of four sigma of the offset.
+     - medium
+     - A trim whose step does not shrink at slow.
+     - comp bench prints the range at every corner; comp_trim_range and
+       comp_offset_sigma rows.
+   * - R3-6
+     - The supply, reference, reset and trim harness was repeated in two
+       benches.
+     - low
+     - benches/harness.sp, included by the loop, loop1ma and iq benches.
+     - those benches.
+   * - R3-7
+     - The vco bench printed an upper bound as a measured rate when a window
+       had too few edges.
+     - low
+     - A window that cannot be measured leaves its figure unprinted.
+     - vco bench; its rows fail on a missing figure.

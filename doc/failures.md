@@ -110,6 +110,19 @@ still missing.
 loads from 1 to 128 um. The low bits now use longer channels, and each bit's
 widths were tuned, which gives 7 ps of skew at tt.
 
+**A unit-current servo made the droop collapse.** To shrink the LSB at fast,
+each unit got a series pMOS whose gate a replica servo set, which held the
+unit current to 56, 64 and 72 uA at slow, tt and fast (pstage bench). To cut
+the current threefold at 0.32 V of dropout the series device must run near
+saturation, so a unit's current rose only 7 % at fast and 17 % at tt when VREG
+fell by 100 mV, against about 30 to 45 % for a bare switch in triode. The
+array lost the self-regulation that carries the first part of a droop, and one
+LSB at light load moved VREG by more, not less, because the output resistance
+grew faster than the unit current fell. The loop bench at tt with the first
+preamplifier drooped 713 mV (VREG down to 0.29 V). The servo was taken out,
+and the fast corner's limit cycle is held by the half-period step and the
+lower preamplifier gain instead.
+
 ## Whole loop
 
 **Transient stopped 0.4 us after reset release.** This is the VCO's firing
