@@ -136,9 +136,9 @@ the table says so, and the item is on the pending list (signoff/pending).
      - high
      - The comparator decides at the rising edge and the code latch moves at
        the falling edge, half a period later (period-2 cycle of one LSB). G is
-       cut to about 6, which widens the slow band. The array's unit current is
-       held by a servo, so one LSB at fast is about a third of what it was.
-       R2-3's split code stays impossible because only one flip-flop samples
+       cut to about 6, which widens the slow band, so the cycle of one 12 mV
+       LSB at fast stays within about 1.3 times the resting rate. R2-3's split
+       code stays impossible because only one flip-flop samples
        UP, half a period after the decision, and the latch input depends only
        on that flip-flop and the stored code.
      - loop bench (regulate, startup, settle, ripple and ripple_corners at
@@ -187,3 +187,42 @@ the table says so, and the item is on the pending list (signoff/pending).
      - low
      - A window that cannot be measured leaves its figure unprinted.
      - vco bench; its rows fail on a missing figure.
+   * - R3-A
+     - A servo that holds the unit current across corners must run its series
+       device near saturation at 0.32 V of dropout, so the array loses the
+       triode self-regulation that carries the first part of a droop, and the
+       code alone must follow the ramp.
+     - high
+     - Accepted. The servo was tried and dropped (doc/failures.md, power
+       stage); the array stays a set of bare switches in triode.
+     - loop bench at tt with the servo: 713 mV droop. Without it, the droop
+       row at every corner.
+   * - R3-B
+     - With servoed units the output time constant is far longer than the
+       half period, so the loop is a double integrator and the period-2 cycle
+       cannot hold; the worked case grows to 77 mV in 12 clocks.
+     - high
+     - Removed with R3-A. With bare switches the output time constant is 14 to
+       32 ns at 5 mA, well below the half period at the resting clock.
+     - ripple and ripple_corners rows; loop1ma bench.
+   * - R3-C
+     - The VCO stops while SW is high, so a ramp that starts with the pulse
+       sees no clock for 62 to 100 ns.
+     - medium
+     - SW is cut to what the reset loop needs at slow, and the loop bench
+       starts its ramp at the rising edge of SW, the worst alignment.
+     - ramp_on_sw and droop rows at every corner.
+   * - R3-D
+     - The gain plan bounds G alone. With G at 4.8 and stage 2 at 0.75 the VAN
+       side gets only about 19 times at 50 mV at fast.
+     - medium
+     - The product G |a2| is kept at 5.4 or more at every corner, and the
+       vco_ratio row reads the lesser side.
+     - preamp bench (gain, a2); vco_ratio row at every corner.
+   * - R3-E
+     - A lead zero well below the reset loop's crossover leaves a slow doublet,
+       so a 100 ns pulse leaves about 5 % of the pre-reset error at slow.
+     - low
+     - The zero, where one is needed, is placed near crossover, and SW is
+       sized from the measured settling at slow.
+     - preamp bench (tau_ns, sw_ns); vco_min_sigma row.
