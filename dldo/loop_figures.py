@@ -14,7 +14,7 @@ import numpy as np
 from dldo import waveform as wf
 
 BAND = 0.020            # settling band, V
-STEADY = 3e-6           # steady window before the ramp, s
+STEADY = 2e-6           # steady window before the ramp, s
 TAIL = 2e-6             # window for the new mean after a step, s
 HOLD = 1e-6             # time in band before a window ends that counts as settled, s
 
