@@ -16,7 +16,7 @@ def synthetic(droop=0.1, overshoot=0.05, ripple=0.004, offset=0.003, startup=3e-
     program = np.interp(time, [0, 12e-6, 12.5e-6, 17e-6, 17.5e-6, 22e-6], [5e-3, 5e-3, 10e-3, 10e-3, 5e-3, 5e-3])
     vref = np.full_like(time, 1.0)
 
-    vreg = 1.0 + offset + 0.5 * ripple * np.sign(np.sin(2 * np.pi * 0.3e6 * time))
+    vreg = 1.0 + offset + 0.5 * ripple * np.sign(np.sin(2 * np.pi * 1e6 * time))
     vreg = np.where(time < 2e-6 + startup, 0.5, vreg)
     dip = (time >= 12.1e-6) & (time < 12.1e-6 + settle[0])
     vreg = np.where(dip, 1.0 + offset - droop, vreg)
