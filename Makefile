@@ -5,8 +5,10 @@ PYTHON  ?= python3
 CORNER  ?= tt
 RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/vco.gds
 
-.PHONY: all ctrl loop lint test pytest signoff clean
+.PHONY: all ctrl loop lint test pytest signoff layout clean
 
 all: ctrl loop
 
@@ -20,6 +22,15 @@ $(COSIM): $(RTL)
 	    $(abspath rtl/dldo_ctrl_cosim.v) $(abspath rtl/dldo_ctrl.sv) > vlnggen.log 2>&1 \
 	    || (cat vlnggen.log; exit 1)
 	test -s $@ || (cat build/ctrl/vlnggen.log; echo "vlnggen made no $@"; exit 1)
+
+layout: $(LAYOUTS)
+
+# Each script writes its own GDS from the project's root.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
+	    || (cat build/gds/$*.log; exit 1)
+	test -s $@ || (cat build/gds/$*.log; echo "magic made no $@"; exit 1)
 
 lint:
 	verilator --lint-only -Wall --top-module dldo_ctrl_cosim $(RTL)
