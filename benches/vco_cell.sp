@@ -22,7 +22,7 @@ CCLK clk 0 30f
 .control
 set num_threads=1
 * The maximum step is 0.1 ns, as in every bench that holds the VCO
-save v(clk)
+save v(clk) v(vin)
 tran 0.1n 1.6u 0 0.1n
 let half = v(vin)[0]/2
 let t_p1 = -1

@@ -1,96 +1,110 @@
-# VCO layout (cells/vco.sp, subcircuit vco), built with: make build/gds/vco.gds
+# VCO layout, written to build/gds/vco.gds by make from the project's root
 
-# One row of devices with every gate contact at the bottom, the timing resistor
-# on the left and the MIM capacitors on the right. Each pin drops straight down
-# into a channel with one Metal2 track per net: gates on Metal1, sources and
-# drains on Metal3. All sizes are in um.
+# We place one row of devices with every gate contact at the bottom. Each pin
+# drops straight down into a channel that holds one Metal2 track per net,
+# gates on Metal1 and sources and drains on Metal3. Sizes are in um.
 
-set pitch 0.48
+set pitch 0.6
 set top_track -0.8
 set gap 0.6
 
-# devices: name, kind, finger width, length, fingers, nets of drain, gate, source
-# Multi-finger devices alternate drain and source stripes from the left.
-set pmos_row {
-    XP0      p 2   0.5  1 {PB PB VIN}
-    XP1      p 0.4 0.5  1 {NB PB VIN}
-    XPS1     p 0.4 0.5  1 {ST1 ST1 VIN}
-    XPS2     p 0.4 0.5  1 {VG VG ST1}
-    XLIM     p 4   0.5  7 {S PB VIN}
-    XPARKP   p 4   0.13 1 {SP PARKP S}
-    DUMMY_L  p 4   0.5  1 {VIN VIN VIN}
-    XIP_1    p 4   0.5  1 {CC GP SP}
-    XIN_1    p 4   0.5  1 {CC GN SN}
-    XREP_1   p 4   0.5  1 {VR VR VIN}
-    XREP_2   p 4   0.5  1 {VR VR VIN}
-    XIN_2    p 4   0.5  1 {CC GN SN}
-    XIP_2    p 4   0.5  1 {CC GP SP}
-    DUMMY_R  p 4   0.5  1 {VIN VIN VIN}
-    XPARKN   p 4   0.13 1 {SN PARKN S}
-    XPD      p 0.4 0.5  1 {A VG CC}
-    XPFB     p 0.3 0.5  1 {A B VIN}
-    XSWB_P   p 0.6 0.13 1 {SWB SW VIN}
-    XRSP_P   p 0.6 0.13 1 {GP SWB VR}
-    XRSN_P   p 0.6 0.13 1 {GN SWB VR}
-    XB_P     p 0.6 0.13 1 {B A VIN}
-    XC_P     p 0.6 0.13 1 {C B VIN}
-    XD_P     p 0.6 0.13 1 {D C VIN}
-    XE_P     p 0.6 0.13 1 {RST D VIN}
-    XCKB_P   p 0.6 0.13 1 {T_CKB RST VIN}
-    XMIN_P   p 0.6 0.13 1 {T_QB RST T_M1}
-    XM1_P    p 0.6 0.13 1 {T_M2 T_M1 VIN}
-    XM2_P    p 0.6 0.13 1 {T_M3 T_M2 VIN}
-    XMKP_P   p 0.6 0.13 1 {T_M3 T_CKB T_M1}
-    XSIN_P   p 0.6 0.13 1 {T_M2 T_CKB T_S1}
-    XS1_P    p 0.6 0.13 1 {Q T_S1 VIN}
-    XS2_P    p 0.6 0.13 1 {T_S3 Q VIN}
-    XSKP_P   p 0.6 0.13 1 {T_S3 RST T_S1}
-    XQB_P    p 0.6 0.13 1 {T_QB Q VIN}
-    XSELB_P  p 0.6 0.13 1 {SELB CLK_SEL VIN}
-    XMUXI_P  p 0.6 0.13 1 {Q CLK_SEL M}
-    XMUXE_P  p 0.6 0.13 1 {CLK_EXT SELB M}
-    XO1_P    p 0.6 0.13 1 {MB M VIN}
-    XO2P     p 2.4 0.13 1 {CLK MB VIN}
-}
-
-set nmos_row {
-    XN0      n 1   2    1 {NB NB VSS}
-    XNREP    n 0.3 16   1 {VR NB VSS}
-    XNS      n 1   4    1 {VG NB VSS}
-    XNK      n 0.3 20   1 {A NB K}
-    XNKS     n 0.3 0.13 1 {K B VSS}
-    XNPRE    n 1   0.13 1 {A RST VSS}
-    XNHOLD   n 0.3 0.13 1 {A SW VSS}
-    XNRST    n 0.5 0.13 1 {CC RST VSS}
-    XSWB_N   n 0.3 0.13 1 {SWB SW VSS}
-    XRSP_N   n 0.3 0.13 1 {GP SW VR}
-    XRSN_N   n 0.3 0.13 1 {GN SW VR}
-    XB_N     n 0.3 0.13 1 {B A VSS}
-    XC_N     n 0.3 0.13 1 {C B VSS}
-    XD_N     n 0.3 0.13 1 {D C VSS}
-    XE_N     n 0.3 0.13 1 {RST D VSS}
-    XCKB_N   n 0.3 0.13 1 {T_CKB RST VSS}
-    XMIN_N   n 0.3 0.13 1 {T_QB T_CKB T_M1}
-    XM1_N    n 0.3 0.13 1 {T_M2 T_M1 VSS}
-    XM2_N    n 0.3 0.13 1 {T_M3 T_M2 VSS}
-    XMKP_N   n 0.3 0.13 1 {T_M3 RST T_M1}
-    XSIN_N   n 0.3 0.13 1 {T_M2 RST T_S1}
-    XS1_N    n 0.3 0.13 1 {Q T_S1 VSS}
-    XS2_N    n 0.3 0.13 1 {T_S3 Q VSS}
-    XSKP_N   n 0.3 0.13 1 {T_S3 T_CKB T_S1}
-    XQB_N    n 0.3 0.13 1 {T_QB Q VSS}
-    XSELB_N  n 0.3 0.13 1 {SELB CLK_SEL VSS}
-    XMUXI_N  n 0.3 0.13 1 {Q SELB M}
-    XMUXE_N  n 0.3 0.13 1 {CLK_EXT CLK_SEL M}
-    XO1_N    n 0.3 0.13 1 {MB M VSS}
-    XO2N     n 1.2 0.13 1 {CLK MB VSS}
+# devices in well groups: name, finger width, length, fingers, and the nets
+# of drain, gate and source. Multi-finger devices alternate drain and source
+# stripes from the left. Each group sits in its own well or substrate strip.
+set groups {
+    p {
+        XP0      2   0.5  1 {PB PB VIN}
+        XP1      0.4 0.5  1 {NB PB VIN}
+        XPS1     0.4 0.5  1 {ST1 ST1 VIN}
+        XPS2     0.4 0.5  1 {VG VG ST1}
+    }
+    n {
+        XN0      1   2    1 {NB NB VSS}
+        XNS      1   4    1 {VG NB VSS}
+        XNREP    0.3 16   1 {VR NB VSS}
+    }
+    p {
+        XLIM     4   0.5  7 {S PB VIN}
+        XPARKP   4   0.13 1 {SP PARKP S}
+        DUMMY_L  4   0.5  1 {VIN VIN VIN}
+        XIP_1    4   0.5  1 {CC GP SP}
+        XIN_1    4   0.5  1 {CC GN SN}
+        XREP_1   4   0.5  1 {VR VR VIN}
+        XREP_2   4   0.5  1 {VR VR VIN}
+        XIN_2    4   0.5  1 {CC GN SN}
+        XIP_2    4   0.5  1 {CC GP SP}
+        DUMMY_R  4   0.5  1 {VIN VIN VIN}
+        XPARKN   4   0.13 1 {SN PARKN S}
+        XPD      0.4 0.5  1 {A VG CC}
+        XPFB     0.3 0.5  1 {A B VIN}
+        XB_P     0.6 0.13 1 {B A VIN}
+        XSWB_P   0.6 0.13 1 {SWB SW VIN}
+        XRSP_P   0.6 0.13 1 {GP SWB VR}
+        XRSN_P   0.6 0.13 1 {GN SWB VR}
+    }
+    n {
+        XRSP_N   0.3 0.13 1 {GP SW VR}
+        XRSN_N   0.3 0.13 1 {GN SW VR}
+        XSWB_N   0.3 0.13 1 {SWB SW VSS}
+        XNRST    0.5 0.13 1 {CC RST VSS}
+        XB_N     0.3 0.13 1 {B A VSS}
+        XNPRE    1   0.13 1 {A RST VSS}
+        XNHOLD   0.3 0.13 1 {A SW VSS}
+        XNK      0.3 20   1 {A NB K}
+        XNKS     0.3 0.13 1 {K B VSS}
+    }
+    p {
+        XC_P     0.6 0.13 1 {C B VIN}
+        XD_P     0.6 0.13 1 {D C VIN}
+        XE_P     0.6 0.13 1 {RST D VIN}
+        XCKB_P   0.6 0.13 1 {T_CKB RST VIN}
+        XMIN_P   0.6 0.13 1 {T_QB RST T_M1}
+        XM1_P    0.6 0.13 1 {T_M2 T_M1 VIN}
+        XM2_P    0.6 0.13 1 {T_M3 T_M2 VIN}
+        XMKP_P   0.6 0.13 1 {T_M3 T_CKB T_M1}
+        XSIN_P   0.6 0.13 1 {T_M2 T_CKB T_S1}
+        XS1_P    0.6 0.13 1 {Q T_S1 VIN}
+        XS2_P    0.6 0.13 1 {T_S3 Q VIN}
+        XSKP_P   0.6 0.13 1 {T_S3 RST T_S1}
+        XQB_P    0.6 0.13 1 {T_QB Q VIN}
+    }
+    n {
+        XC_N     0.3 0.13 1 {C B VSS}
+        XD_N     0.3 0.13 1 {D C VSS}
+        XE_N     0.3 0.13 1 {RST D VSS}
+        XCKB_N   0.3 0.13 1 {T_CKB RST VSS}
+        XMIN_N   0.3 0.13 1 {T_QB T_CKB T_M1}
+        XM1_N    0.3 0.13 1 {T_M2 T_M1 VSS}
+        XM2_N    0.3 0.13 1 {T_M3 T_M2 VSS}
+        XMKP_N   0.3 0.13 1 {T_M3 RST T_M1}
+        XSIN_N   0.3 0.13 1 {T_M2 RST T_S1}
+        XS1_N    0.3 0.13 1 {Q T_S1 VSS}
+        XS2_N    0.3 0.13 1 {T_S3 Q VSS}
+        XSKP_N   0.3 0.13 1 {T_S3 T_CKB T_S1}
+        XQB_N    0.3 0.13 1 {T_QB Q VSS}
+    }
+    p {
+        XSELB_P  0.6 0.13 1 {SELB CLK_SEL VIN}
+        XMUXI_P  0.6 0.13 1 {Q CLK_SEL M}
+        XMUXE_P  0.6 0.13 1 {CLK_EXT SELB M}
+        XO1_P    0.6 0.13 1 {MB M VIN}
+        XO2P     2.4 0.13 1 {CLK MB VIN}
+    }
+    n {
+        XSELB_N  0.3 0.13 1 {SELB CLK_SEL VSS}
+        XMUXI_N  0.3 0.13 1 {Q SELB M}
+        XMUXE_N  0.3 0.13 1 {CLK_EXT CLK_SEL M}
+        XO1_N    0.3 0.13 1 {MB M VSS}
+        XO2N     1.2 0.13 1 {CLK MB VSS}
+    }
 }
 
 # channel tracks, top to bottom
+# High-impedance and fast nets alternate with quiet ones to keep coupling low.
 set nets {
-    VIN PB NB ST1 VG S SP SN CC GP GN VR VAP VAN A B C D K RST SW SWB
-    PARKP PARKN T_CKB T_M1 T_M2 T_M3 T_S1 T_S3 T_QB Q SELB CLK_SEL M
-    CLK_EXT MB CLK VSS
+    VIN GP VAP GN VAN CC PB A NB B ST1 C VG D S RST VR K SP SW SN SWB
+    PARKP T_CKB PARKN T_M1 CLK_SEL T_M2 CLK_EXT T_M3 SELB T_S1 VSS T_S3
+    T_QB Q M MB CLK
 }
 
 set ports {VIN VSS VAP VAN SW PARKP PARKN CLK_EXT CLK_SEL CLK}
@@ -156,9 +170,9 @@ proc device_cell {kind w l nf} {
 
 # Place a row of devices from x and return the right edge. The diffusion
 # bottom of every device is at y = 0.55, its gate contacts just below.
-proc place_row {row x} {
-    global gap
-    foreach {name kind w l nf nets} $row {
+proc place_row {kind row x} {
+    global gap gaps
+    foreach {name w l nf nets} $row {
         lassign [device_cell $kind $w $l $nf] cell bbox
         lassign $bbox llx lly urx ury
         set ox [expr {$x - $llx}]
@@ -182,8 +196,10 @@ proc place_row {row x} {
             drop $gate m1 $gx 0.4
         }
         set x [expr {$x + $urx - $llx + $gap}]
+        lappend gaps [expr {$x - $gap / 2.0}]
     }
-    return $x
+    set gaps [lrange $gaps 0 end-1]
+    return [expr {$x - $gap}]
 }
 
 # Body tie strip along a row, dropped to its supply track at the left end
@@ -229,28 +245,52 @@ via via2 $res_right [expr {$res_y + $head}]
 drop VSS m3 $res_right [expr {$res_y + $head}]
 set res_box [list 0 [expr {$res_y - 32.7}] [expr {$res_right + 0.5}] [expr {$res_y + 32.7}]]
 
-# pMOS row in one well
-set pmos_left [expr {$res_right + 3.0}]
-set pmos_right [place_row $pmos_row [expr {$pmos_left + 1.2}]]
-tap nsc nsd VIN $pmos_left $pmos_right 5.4
-rect nwell [expr {$pmos_left - 0.4}] 0.1 [expr {$pmos_right + 0.4}] 6.8
+# well groups, left to right
+set gaps {}
+set x [expr {$res_right + 3.0}]
+foreach {kind row} $groups {
+    set x0 $x
+    set x1 [place_row $kind $row [expr {$x0 + 1.2}]]
+    if {$kind eq "p"} {
+        tap nsc nsd VIN $x0 [expr {$x1 + 0.3}] 5.4
+        rect nwell [expr {$x0 - 0.4}] 0.1 [expr {$x1 + 0.7}] 6.8
+        if {$x0 > 40 && ![info exists core]} {set core [list $x0 $x1]}
+        set x [expr {$x1 + 3.2}]
+    } else {
+        tap psc psd VSS $x0 [expr {$x1 + 0.3}] 2.6
+        set x [expr {$x1 + 2.5}]
+    }
+}
 
-# nMOS row
-set nmos_left [expr {$pmos_right + 2.5}]
-set nmos_right [place_row $nmos_row [expr {$nmos_left + 1.2}]]
-tap psc psd VSS $nmos_left $nmos_right 2.6
-
-# MIM capacitors
+# MIM capacitors over the core group
 # XCKP and XCKN sit side by side in the same orientation. Each top plate is
-# taken out on TopMetal1 to the right, each bottom plate on Metal5 below.
+# taken out on TopMetal1 to the right, each bottom plate on Metal5 below. A
+# Metal4 jog takes each terminal to a free gap between devices, where Metal3
+# drops into the channel.
+proc cap_drop {net x y} {
+    global gaps used
+    set best {}
+    foreach gx $gaps {
+        if {$gx in $used} continue
+        if {$best eq {} || abs($gx - $x) < abs($best - $x)} {set best $gx}
+    }
+    lappend used $best
+    stack $x $y 4 5
+    rect m4 [expr {min($x, $best) - 0.2}] [expr {$y - 0.2}] \
+        [expr {max($x, $best) + 0.2}] [expr {$y + 0.2}]
+    via via3 $best $y 0.2 0.2
+    drop $net m3 $best $y
+}
+
+set used {}
 set cap_10 [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
 set cap_5 [magic::gencell_makecell sg13g2::cap_cmim w 5 l 5]
 load vco
-set left [expr {$nmos_right + 1.0}]
+set left [expr {[lindex $core 0] + 1.0}]
 foreach {name cell half top bottom} [list \
         XCKP $cap_10 5.6 GP VAP XCKN $cap_10 5.6 GN VAN XCC $cap_5 3.1 CC VSS] {
     set cx [expr {$left + $half}]
-    set cy [expr {1.5 + $half}]
+    set cy [expr {8.0 + $half}]
     box {*}[um $cx $cy $cx $cy]
     getcell $cell child 0 0
     identify $name
@@ -259,13 +299,11 @@ foreach {name cell half top bottom} [list \
     rect m6 [expr {$cx + $half - 0.8}] [expr {$cy - 1.0}] [expr {$tx + 1.0}] [expr {$cy + 1.0}]
     rect m5 [expr {$tx - 0.7}] [expr {$cy - 0.7}] [expr {$tx + 0.7}] [expr {$cy + 0.7}]
     via via5 $tx $cy 0.5 0.5
-    stack $tx $cy 2 5
-    drop $top m3 $tx $cy
+    cap_drop $top $tx $cy
 
     set by [expr {$cy - $half - 0.8}]
     rect m5 [expr {$cx - 0.7}] [expr {$by - 0.4}] [expr {$cx + 0.7}] [expr {$cy - $half + 0.1}]
-    stack $cx $by 2 5
-    drop $bottom m3 $cx $by
+    cap_drop $bottom $cx $by
     set left [expr {$tx + 4.0}]
 }
 

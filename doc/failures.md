@@ -141,3 +141,26 @@ first measurement took the last excursion before the ramp, so a limit cycle
 that happened to be inside the band at the window's end counted as settled.
 Settling now needs 1 us inside the band before the window ends, and one
 unsettled step voids settle_us.
+
+## VCO layout
+
+**Bent rppd extracted with both terminals on one net.** Magic extracts the
+PCell's snake form of XR0 (w = 0.5 um) as one device with its two ends shorted
+and a meaningless l and w. XR0 is drawn as 25 straight segments of 64 um with
+Metal1 jumpers, which LVS merges back into the schematic's 1600 um.
+
+**DRC errors from the MOS generator at minimum width.** The drain and source
+stripes of devices under about 0.75 um wide break Metal1 and Metal2 minimum
+area (M1.d, M2.d), and so do the rppd end pads. The script adds Metal1 and
+Metal2 over each stripe and a larger Metal2 pad on each resistor end. Gate
+vias are turned off (viagate 0) because their Metal2 sits too close to the
+stripes at L = 0.13 um.
+
+**Top rate of 34 MHz on the extracted netlist.** The VCO bench alone gives
+fmax_mhz of 34 at tt on the extracted netlist and 172 MHz on the same netlist
+without its wiring capacitance. With one track per net the channel is 40
+tracks (24 um) deep, so every pin drops through a long vertical, and the
+logic and detector nets carry 13 to 35 fF against a few femtofarads in the
+schematic. Shorter drops (tracks shared by nets that do not overlap) and the
+logic in a more compact group are the next step. Until then the loop would
+lose most of its fast band once the drawn VCO is simulated in it.
