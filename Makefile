@@ -44,7 +44,7 @@ sim-%: ctrl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
