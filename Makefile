@@ -8,7 +8,7 @@ COSIM   := build/ctrl/dldo_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/vco.gds
 
-.PHONY: all ctrl loop lint test pytest signoff layout clean
+.PHONY: all ctrl loop lint test pytest signoff layout extra crossings clean
 
 all: ctrl loop
 
@@ -53,3 +53,10 @@ test: lint pytest signoff
 
 clean:
 	rm -rf build
+
+# Longer runs outside CI, whose figures are recorded in the documents
+extra: ctrl layout
+	$(SIGNOFF) run runs/extra.toml
+
+crossings: ctrl layout
+	$(SIGNOFF) run runs/crossings.toml
