@@ -51,17 +51,48 @@ give a raw 440 MHz. Cc is therefore a few tens of fF.
 ## Preamplifier gain and the slow band
 
 The VCO law is f(e) = f_rest cosh(G k e / (n V_T)) until the clamp, with
-err = VREG - VREF, k about 0.87 the coupling ratio and n V_T about 36 mV. With
-G = 10, a 10 mV error gives an argument of 2.4 and f about 5.6 f_rest, and
-a 50 mV error saturates the pair (argument 12). The slow band, where f stays
-under twice f_rest, is about +-5 mV wide, so at 5 mA (dV_lsb of 1.6 to 12 mV)
-the limit cycle spans one to three LSB and the clock rests between steps.
-The preamplifier bench measures G between 9.7 and 10.3 over the three
-corners, with stage 2 at -1.04.
+e = VREG - VREF, k about 0.87 the coupling ratio and n V_T about 31, 36 and
+43 mV at slow, tt and fast. The 30x row needs cosh(x) >= 30 at 50 mV, so
+x = G |a2| k 50 mV / (n V_T) >= 4.1, and at fast that asks for G |a2| of at
+least 4.1, or 5.4 once stage 2 may sit at 0.75. The first cut had G = 10. The
+slow band, where f stays under twice f_rest, was then about +-5 mV wide, so the
+fast corner's 12 mV LSB already left it at 5 mA.
 
-At 1 mA and fast the LSB step is 62 mV, far outside the slow band, so the
-limit cycle drives the VCO towards f_max on every step. This is the case that
-sets the current efficiency at 1 mA (below).
+The second cut uses G of about 6 (Cin/Cf = 7 units over 1), and the code steps
+half a period after its decision instead of one and a half. With that timing
+the code follows c(k) = c(k-1) + sign(target - c(k-1)), a period-2 cycle of
+one LSB, where the first cut made a period-6 cycle of three LSB. At fast and
+5 mA the cycle then spans +-6 mV, an argument of 0.73 and about 1.3 times
+f_rest, so the clock rests between steps.
+
+The discrete-time sketch (`python3 -m dldo.sketch`) runs the loop with a
+triode array, the cosh law clamped at f_max and both timings. Its output:
+
+| corner | load | timing | G | ripple (mV) | mean error (mV) | mean clock (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 5 mA | first cut | 10 | 11.6 | 1.3 | 1.8 |
+| tt | 5 mA | second cut | 6 | 3.9 | 1.0 | 1.3 |
+| tt | 1 mA | first cut | 10 | 1178 | -134 | 120 |
+| tt | 1 mA | second cut | 6 | 53.7 | 0.4 | 3.4 |
+| slow | 5 mA | first cut | 10 | 5.0 | -0.7 | 1.0 |
+| slow | 5 mA | second cut | 6 | 1.7 | -0.7 | 0.9 |
+| slow | 1 mA | first cut | 10 | 1076 | -285 | 77 |
+| slow | 1 mA | second cut | 6 | 16.5 | -0.1 | 1.2 |
+| fast | 5 mA | first cut | 10 | 413 | 92 | 118 |
+| fast | 5 mA | second cut | 6 | 12.7 | -3.9 | 2.3 |
+| fast | 1 mA | first cut | 10 | 1295 | -58 | 127 |
+| fast | 1 mA | second cut | 6 | 1063 | -72 | 58 |
+
+The sketch reproduces the first cut's failures (the fast corner at 5 mA and
+every corner at 1 mA), and the second cut holds every case except 1 mA at
+fast. There one LSB is 62 mV and the output time constant 160 ns, so half an
+LSB already gives an argument of 3.8 and a rate of about 36 MHz, and the code
+overshoots by several LSB within one time constant. No G that still meets the
+30x row keeps that cycle slow, and a servo that cuts the unit current at fast
+costs the array its triode self-regulation (design review R3-A). The case is
+judged on transistors by the loop1ma bench. The sketch ignores the ESR, the
+preamplifier's own poles and the auto-zero pulses, so its figures size the
+fix and do not replace the benches.
 
 ## Resting clock
 
