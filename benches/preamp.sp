@@ -1,5 +1,7 @@
 * preamplifier: loop stability, gains, reset settling, supply current and one-shot
 
+.include $ROOT/cells/preamp.sp
+
 * supplies
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2

@@ -1,5 +1,7 @@
 * VCO law through the preamplifier: rate at rest, +-10, +-50 and +-300 mV, the top rate on each side and the array's unit current
 
+.include $ROOT/cells/preamp.sp
+
 * supplies
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2

@@ -1,5 +1,7 @@
 * error at which the VCO runs slowest, from the preamplifier input
 
+.include $ROOT/cells/preamp.sp
+
 * supplies
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2

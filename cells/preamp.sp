@@ -1,105 +1,5 @@
 * auto-zeroed preamplifier
 
-* logic gates
-.subckt preamp_inv A Y VIN VSS
-XP Y A VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ twice the nMOS width for a mid-rail trip
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ light load, small gate
-.ends preamp_inv
-
-.subckt preamp_slowinv A Y VIN VSS
-XP Y A VIN VIN sg13_lv_pmos w=0.3u l=2u $ long channel to stretch the edge pulse
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=2u $ long channel to stretch the edge pulse
-.ends preamp_slowinv
-
-.subckt preamp_nand2 A B Y VIN VSS
-XPA Y A VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ same pull-up as the inverter
-XPB Y B VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ same pull-up as the inverter
-XNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u $ doubled for the two-high stack
-XNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ doubled for the two-high stack
-.ends preamp_nand2
-
-.subckt preamp_nand3 A B C Y VIN VSS
-XPA Y A VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ same pull-up as the inverter
-XPB Y B VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ same pull-up as the inverter
-XPC Y C VIN VIN sg13_lv_pmos w=0.6u l=0.13u $ same pull-up as the inverter
-XNA Y A MID1 VSS sg13_lv_nmos w=0.9u l=0.13u $ tripled for the three-high stack
-XNB MID1 B MID2 VSS sg13_lv_nmos w=0.9u l=0.13u $ tripled for the three-high stack
-XNC MID2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ tripled for the three-high stack
-.ends preamp_nand3
-
-.subckt preamp_buffer A Y VIN VSS
-XP Y A VIN VIN sg13_lv_pmos w=2u l=0.13u $ drives the VCO reset switches and our own gates, about 60 fF
-XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the VCO reset switches and our own gates, about 60 fF
-.ends preamp_buffer
-
-* One-shot. A rising AZ edge sets the latch through a short edge pulse, so an
-* AZ that stays high for many clocks still gives one pulse. The RC node D then
-* resets the latch. D is discharged by a plain nMOS, so it is ready again a few
-* ns after SW falls. RSTB low holds the latch set.
-.subckt preamp_oneshot VIN VSS AZ RSTB SW SWB SWA SWAB
-
-* edge pulse
-XD1 AZ AZ1 VIN VSS preamp_slowinv
-XD2 AZ1 AZ2 VIN VSS preamp_slowinv
-XD3 AZ2 AZDB VIN VSS preamp_slowinv
-XEDGE AZ AZDB PB VIN VSS preamp_nand2
-
-* set-dominant latch
-XSET RSTB PB QB Q VIN VSS preamp_nand3
-XRST RB Q QB VIN VSS preamp_nand2
-
-* output drive
-XB1 Q SWB VIN VSS preamp_buffer
-XB2 SWB SW VIN VSS preamp_buffer
-
-* The input switches follow SW two gates later, so X already floats when A
-* moves to VREG and Cin keeps the charge taken at VREF.
-XB3 SW SWAB VIN VSS preamp_inv
-XB4 SWAB SWA VIN VSS preamp_inv
-
-* pulse width
-XPT RTOP SWB VIN VIN sg13_lv_pmos w=0.3u l=0.13u $ switch only, far below the resistor
-XR RTOP D VSS rppd w=0.5u l=360u $ rppd, not rhigh, for its 10 % spread and small TC, about 190 kohm for 145 ns with 1 pF
-XC D VSS cap_cmim w=26u l=26u $ 1 pF timing capacitor
-XND D SWB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ fast discharge of D after the pulse
-XRD D RB VIN VSS preamp_inv
-.ends preamp_oneshot
-
-* Stage 1. G is the inverter input and X the summing node. They are one node in
-* the cell and are kept apart here so that a testbench can break the loop.
-* The nMOS side is starved by a tail whose gate sits at VREF, which sets the
-* current against supply and temperature without a bias branch. The pMOS then
-* carries the whole gain, and the nMOS input device acts as a cascode of the
-* tail.
-.subckt preamp_stage1 VIN VSS VREF VREG SW SWB SWA SWAB X G VAP
-
-* inverter
-XP1 VAP G VIN VIN sg13_lv_pmos w=3u l=0.5u $ near moderate inversion at 1.5 uA, so VAP rests about 0.4 V below VIN and can still rise for an undershoot
-XN1 VAP G T VSS sg13_lv_nmos w=2u l=1u $ weak inversion, cascodes the tail
-XN2 T VREF VSS VSS sg13_lv_nmos w=0.15u l=9.5u $ tail about 1.5 uA with its gate at VREF
-
-* reset switch
-XN3 X SW VAP VSS sg13_lv_nmos w=0.5u l=0.13u $ weak near 0.7 V at slow, the pMOS does most of the work
-XP3 X SWB VAP VIN sg13_lv_pmos w=1u l=0.13u $ keeps its pole well above the reset loop's crossover at slow
-
-* input switches
-XN4 A SWA VREF VSS sg13_lv_nmos w=0.3u l=0.13u $ helper only, an nMOS cannot pass 1 V at VIN 1.14 V
-XP4 A SWAB VREF VIN sg13_lv_pmos w=1u l=0.13u $ a few kohm against Cin
-XN5 A SWAB VREG VSS sg13_lv_nmos w=0.3u l=0.13u $ helper only, an nMOS cannot pass 1 V at VIN 1.14 V
-XP5 A SWA VREG VIN sg13_lv_pmos w=1u l=0.13u $ a few kohm against Cin
-
-* gain setting capacitors
-XCIN X A cap_cmim w=18.26u l=18.26u $ 0.5 pF, the low end keeps the reset loop fast
-XCF X VAP cap_cmim w=5.1u l=5.1u $ 39 fF, which with the overlap of XP1 and XN1 and the loss to finite loop gain gives about 10
-.ends preamp_stage1
-
-* Stage 2. Both devices sit near weak inversion at a similar current density,
-* so the gain is close to the ratio of their slope factors, about -1.
-.subckt preamp_stage2 VIN VSS VAP VAN
-XP6 VAN VAP VIN VIN sg13_lv_pmos w=0.6u l=0.5u $ a fifth of XP1, mirrors it at 0.3 uA
-XN6 VAN VAN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ narrow, so VAN rests higher and can fall further. The gain rises to about 1.1, inside the 25 % window
-.ends preamp_stage2
-
 .subckt preamp VIN VSS VREF VREG AZ RSTB VAP VAN SW
 XONESHOT VIN VSS AZ RSTB SW SWB SWA SWAB preamp_oneshot
 XSTAGE1 VIN VSS VREF VREG SW SWB SWA SWAB X X VAP preamp_stage1
