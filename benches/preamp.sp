@@ -43,7 +43,7 @@ RREFR vrefsrc vrefr 1k
 CREFR vrefr 0 10p
 RREGR vregsrc vregr 1
 XLOOPR vin 0 vrefr vregr vin 0 vin 0 xr gr vapr preamp_stage1
-XSTAGE2R vin 0 vapr vanr preamp_stage2
+XSTAGE2R vin 0 vrefr vapr vanr preamp_stage2
 XLOADPR vapr vin cap_cmim w=10u l=10u
 XLOADNR vanr vin cap_cmim w=10u l=10u
 VBREAKR gr xr dc 0 ac 1
@@ -52,7 +52,7 @@ RREFA vrefsrc vrefa 1k
 CREFA vrefa 0 10p
 RREGA vregsrc vrega 1
 XLOOPA vin 0 vrefa vrega 0 vin 0 vin xa ga vapa preamp_stage1
-XSTAGE2A vin 0 vapa vana preamp_stage2
+XSTAGE2A vin 0 vrefa vapa vana preamp_stage2
 XLOADPA vapa vin cap_cmim w=10u l=10u
 XLOADNA vana vin cap_cmim w=10u l=10u
 VBREAKA ga xa dc 0 ac 1
@@ -111,6 +111,9 @@ let rest_offset_mv = (vrest1 - vtrip)*1e3
 let drift_mv_us = (vrest2 - vrest1)*1e3/1.5
 print vtrip rest_offset_mv drift_mv_us
 
+* VAN at rest, its headroom to ground
+meas tran van_rest_v find v(van) at=4u
+
 * closed-loop gains
 meas tran vap1 find v(vap) at=5.4u
 meas tran van1 find v(van) at=5.4u
@@ -139,6 +142,17 @@ if t1 > 8u
     let end_error_mv = (endvap - vtrip)*1e3
     print tau_ns end_error_mv
   end
+end
+
+* settling to 1 % of the error held before the pulse
+meas tran swstart when v(sw)=half rise=1 from=7.9u
+meas tran prevap find v(vap) at=7.99u
+let band = 0.01*abs(prevap - vtrip)
+let t3 = -1
+meas tran t3 when settle=band fall=last from=8u to=tend
+if t3 > swstart
+  let settle_ns = (t3 - swstart)*1e9
+  print settle_ns
 end
 
 * one-shot width, short and long AZ

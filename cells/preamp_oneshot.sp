@@ -59,7 +59,15 @@ XB4 SWAB SWA VIN VSS preamp_inv
 
 * pulse width
 XPT RTOP SWB VIN VIN sg13_lv_pmos w=0.3u l=0.13u $ switch only, far below the resistor
-XR RTOP D VSS rppd w=0.5u l=360u $ rppd, not rhigh, for its 10 % spread and small TC, about 190 kohm for 145 ns with 1 pF
+* The timing resistor is eight straight rppd segments in series, as drawn.
+XR1 RTOP R1 VSS rppd w=0.5u l=20u $ 8 x 10.6 kohm, about 85 kohm for 1 pF
+XR2 R1 R2 VSS rppd w=0.5u l=20u $ timing segment
+XR3 R2 R3 VSS rppd w=0.5u l=20u $ timing segment
+XR4 R3 R4 VSS rppd w=0.5u l=20u $ timing segment
+XR5 R4 R5 VSS rppd w=0.5u l=20u $ timing segment
+XR6 R5 R6 VSS rppd w=0.5u l=20u $ timing segment
+XR7 R6 R7 VSS rppd w=0.5u l=20u $ timing segment
+XR8 R7 D VSS rppd w=0.5u l=20u $ timing segment
 XC D VSS cap_cmim w=26u l=26u $ 1 pF timing capacitor
 XND D SWB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ fast discharge of D after the pulse
 XRD D RB VIN VSS preamp_inv

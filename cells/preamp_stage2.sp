@@ -1,8 +1,11 @@
 * stage 2 of the auto-zeroed preamplifier
 
-* Stage 2. Both devices sit near weak inversion at a similar current density,
-* so the gain is close to the ratio of their slope factors, about -1.
-.subckt preamp_stage2 VIN VSS VAP VAN
-XP6 VAN VAP VIN VIN sg13_lv_pmos w=0.6u l=0.5u $ a fifth of XP1, mirrors it at 0.3 uA
-XN6 VAN VAN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ narrow, so VAN rests higher and can fall further. The gain rises to about 1.1, inside the 25 % window
+* Both devices of the pair sit near weak inversion at a similar current
+* density, so the gain is close to the ratio of their slope factors, about -1.
+* The sink beside the diode keeps VAN falling at its own current when VAP
+* rises, where the diode alone would fade out.
+.subckt preamp_stage2 VIN VSS VREF VAP VAN
+XP6 VAN VAP VIN VIN sg13_lv_pmos w=1.2u l=0.5u $ two fifths of XP1, mirrors it at about 2.4 uA
+XN6 VAN VAN VSS VSS sg13_lv_nmos w=0.6u l=1u $ weak inversion for a gain near -1, long enough to hold VAN above 0.3 V at fast
+XN7 VAN VREF VSS VSS sg13_lv_nmos w=0.15u l=40u $ about 0.3 uA, a seventh of the stage current at slow, so the gain stays under 1.25
 .ends preamp_stage2
