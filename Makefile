@@ -6,7 +6,7 @@ CORNER  ?= tt
 RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
 
-.PHONY: all ctrl loop lint test pytest signoff clean
+.PHONY: all ctrl loop lint test pytest signoff layout clean
 
 all: ctrl loop
 
@@ -29,6 +29,17 @@ loop: ctrl
 
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+# Magic runs in build/gds, where it leaves the generated device cells.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
+	    || (cat $*.log; exit 1)
+	test -s $@ || (cat build/gds/$*.log; echo "Magic made no $@"; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
