@@ -18,9 +18,9 @@ XN3 X SW VAP VSS sg13_lv_nmos w=1u l=0.13u $ weak near 0.7 V at slow, the pMOS d
 XP3 X SWB VAP VIN sg13_lv_pmos w=2u l=0.13u $ keeps its pole well above the reset loop's crossover at slow
 
 * input switches
-XN4 A SWA VREF VSS sg13_lv_nmos w=0.3u l=0.13u $ helper only, an nMOS cannot pass 1 V at VIN 1.14 V
+XN4 A SWA VREF VSS sg13_lv_nmos w=0.5u l=0.13u $ helper only, an nMOS cannot pass 1 V at VIN 1.14 V, and 0.5 um is the narrowest the generator draws cleanly
 XP4 A SWAB VREF VIN sg13_lv_pmos w=1u l=0.13u $ a few kohm against Cin
-XN5 A SWAB VREG VSS sg13_lv_nmos w=0.3u l=0.13u $ helper only, an nMOS cannot pass 1 V at VIN 1.14 V
+XN5 A SWAB VREG VSS sg13_lv_nmos w=0.5u l=0.13u $ helper only, matched to XN4
 XP5 A SWA VREG VIN sg13_lv_pmos w=1u l=0.13u $ a few kohm against Cin
 
 * gain setting capacitors
