@@ -8,7 +8,7 @@ XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ light load, small gate
 
 .subckt preamp_slowinv A Y VIN VSS
 XP Y A VIN VIN sg13_lv_pmos w=0.3u l=2u $ long channel to stretch the edge pulse
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=2u $ long channel to stretch the edge pulse
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=4u $ long channel to stretch the edge pulse, 0.3 um since the generator draws a 0.15 um device with a Metal1 notch
 .ends preamp_slowinv
 
 .subckt preamp_nand2 A B Y VIN VSS

@@ -1,0 +1,280 @@
+# One-shot of the preamplifier. The transistors stand in one row, pMOS first,
+# with their gate contacts on top over a channel of one Metal3 track per net.
+# The timing resistor and capacitor lie below the channel, right of the row.
+
+set cell preamp_oneshot
+set tracks {VIN AZ AZ1 AZ2 AZDB PB EMID RSTB Q QB MID1 MID2 RB SWB SW SWAB SWA RTOP D VSS}
+set ports {VIN VSS AZ RSTB SW SWB SWA SWAB}
+
+# transistors: instance, width, length, drain, gate, source
+set pmos {
+    xd1p 0.3 2 AZ1 AZ VIN    xd2p 0.3 2 AZ2 AZ1 VIN    xd3p 0.3 2 AZDB AZ2 VIN
+    xedgepa 0.6 0.13 PB AZ VIN    xedgepb 0.6 0.13 PB AZDB VIN
+    xsetpa 0.6 0.13 Q RSTB VIN    xsetpb 0.6 0.13 Q PB VIN    xsetpc 0.6 0.13 Q QB VIN
+    xrstpa 0.6 0.13 QB RB VIN    xrstpb 0.6 0.13 QB Q VIN
+    xb1p 2 0.13 SWB Q VIN    xb2p 2 0.13 SW SWB VIN
+    xb3p 0.6 0.13 SWAB SW VIN    xb4p 0.6 0.13 SWA SWAB VIN
+    xpt 0.3 0.13 RTOP SWB VIN    xrdp 0.6 0.13 RB D VIN
+}
+set nmos {
+    xd1n 0.3 4 AZ1 AZ VSS    xd2n 0.3 4 AZ2 AZ1 VSS    xd3n 0.3 4 AZDB AZ2 VSS
+    xedgena 0.6 0.13 PB AZ EMID    xedgenb 0.6 0.13 EMID AZDB VSS
+    xsetna 0.9 0.13 Q RSTB MID1    xsetnb 0.9 0.13 MID1 PB MID2    xsetnc 0.9 0.13 MID2 QB VSS
+    xrstna 0.6 0.13 QB RB RMID    xrstnb 0.6 0.13 RMID Q VSS
+    xb1n 1 0.13 SWB Q VSS    xb2n 1 0.13 SW SWB VSS
+    xb3n 0.3 0.13 SWAB SW VSS    xb4n 0.3 0.13 SWA SWAB VSS
+    xnd 0.3 0.13 D SWB VSS    xrdn 0.3 0.13 RB D VSS
+}
+lappend tracks RMID
+
+# helpers
+proc um {v} { return [format %.3fum $v] }
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Reads the terminal labels of a generated device, in root coordinates.
+# Magic has no query for a subcell's label position in batch mode, so the
+# device cell is written out and its labels are read back.
+proc terminals {inst} {
+    set def [instance list celldef $inst]
+    writeall force $def
+    set f [open $def.mag]
+    set text [read $f]
+    close $f
+    file delete $def.mag
+    set scale 1.0
+    regexp {magscale 1 2} $text -> ; if {[regexp {magscale 1 2} $text]} { set scale 0.5 }
+    set x1 1e9; set y1 1e9
+    set labels {}
+    foreach line [split $text \n] {
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d] && !$::skip} {
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        }
+        if {[regexp {^<< checkpaint >>} $line]} { set ::skip 1 } elseif {[regexp {^<< } $line]} { set ::skip 0 }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
+            lappend labels $name $x $y
+        }
+    }
+    select cell $inst
+    set bb [box values]
+    set ::lastbox $bb
+    set ox [expr {[lindex $bb 0] - $x1*$scale*0.01}]
+    set oy [expr {[lindex $bb 1] - $y1*$scale*0.01}]
+    set result {}
+    foreach {name x y} $labels {
+        dict set result $name [list [expr {$ox + $x*$scale*0.01}] [expr {$oy + $y*$scale*0.01}]]
+    }
+    return $result
+}
+set ::skip 0
+
+# Places a device with its lower left corner at (x, y).
+proc device {type inst x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$type $inst {*}$args
+    return [terminals $inst]
+}
+
+set ::pins {}
+proc pin {net x y} { lappend ::pins [list $net $x $y] }
+
+# Source or drain, already on Metal2 from the generator. The Metal1 is
+# lengthened downwards, because a narrow device's contact alone is below the
+# minimum Metal1 area.
+proc diffpin {terms name net} {
+    lassign [dict get $terms $name] x y
+    rect metal1 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.05}]
+    pin $net $x $y
+}
+
+# The generator labels only the left finger's drain of a two-finger device.
+# The right one mirrors it about the source.
+proc rightpin {terms net} {
+    lassign [dict get $terms D0] xd y
+    lassign [dict get $terms S1] xs y
+    rect metal1 [expr {2*$xs - $xd - 0.1}] [expr {$y - 0.4}] [expr {2*$xs - $xd + 0.1}] [expr {$y + 0.05}]
+    pin $net [expr {2*$xs - $xd}] $y
+}
+
+# Gate contact on top. Next to a short channel there is no room for a third
+# column, so the gate rises 0.3 um on Metal1, clear of the source, and jogs
+# right by the offset. Such devices are drawn without the generator's gate via.
+proc gatepin {terms name net {offset 0}} {
+    lassign [dict get $terms $name] x y
+    if {$offset == 0} {
+        pin $net $x $y
+        return
+    }
+    set xg [expr {$x + $offset}]
+    rect metal1 [expr {$x - 0.215}] [expr {$y + 0.0}] [expr {$xg + 0.25}] [expr {$y + 0.45}]
+    rect via1 [expr {$xg - 0.1}] [expr {$y + 0.225}] [expr {$xg + 0.1}] [expr {$y + 0.425}]
+    pin $net $xg [expr {$y + 0.325}]
+}
+
+# Tap 1 um high, with its pin at the left end.
+proc tap {kind x y net {length 1.0}} {
+    set x2 [expr {$x + $length}]
+    rect ${kind}diff $x $y $x2 [expr {$y + 1.0}]
+    rect ${kind}c [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + 0.7}]
+    rect metal1 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.8}]
+    rect via1 [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    pin $net [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+
+# Each pin column runs up or down to its net's track. Tracks are 0.6 um apart.
+proc channel {tracks top} {
+    set index 0
+    foreach net $tracks {
+        set yt [expr {$top - 0.6*$index}]
+        set xs {}
+        foreach p $::pins {
+            lassign $p pnet x y
+            if {$pnet ne $net} continue
+            set y1 [expr {min($y, $yt) - 0.15}]
+            set y2 [expr {max($y, $yt) + 0.15}]
+            rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+            rect via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            lappend xs $x
+        }
+        set xl [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, [tcl::mathfunc::max {*}$xs] - 1.0)}]
+        set xr [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        rect metal3 $xl [expr {$yt - 0.1}] $xr [expr {$yt + 0.1}]
+        dict set ::trackpos $net [list $xl $yt]
+        incr index
+    }
+}
+
+proc portlabel {net} {
+    lassign [dict get $::trackpos $net] x y
+    box [um [expr {$x + 0.1}]] [um $y] [um [expr {$x + 0.1}]] [um $y]
+    label $net c metal3
+    port make
+}
+
+
+# Via stack from a metal level down to a Metal2 pin, stepping 0.6 um right
+# at each level, since Magic does not stack these vias in one place.
+proc stack {x y level net} {
+    set vias {1 via1 2 via2 3 via3 4 via4 5 via5}
+    while {$level > 2} {
+        set lower [expr {$level - 1}]
+        set via [dict get $vias $lower]
+        set half [expr {$lower == 5 ? 0.31 : 0.1}]
+        set pad [expr {$lower == 5 ? 0.82 : 0.35}]
+        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        set step [expr {$lower == 5 ? 1.0 : 0.6}]
+        rect metal$lower [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + $step + 0.35}] [expr {$y + 0.35}]
+        set x [expr {$x + $step}]
+        set level $lower
+    }
+    pin $net $x $y
+}
+
+# Via stack from a metal level down to a Metal2 pin, stepping 0.6 um right
+# at each level, since Magic does not stack these vias in one place.
+proc stack {x y level net} {
+    set vias {1 via1 2 via2 3 via3 4 via4 5 via5}
+    while {$level > 2} {
+        set lower [expr {$level - 1}]
+        set via [dict get $vias $lower]
+        set half [expr {$lower == 5 ? 0.31 : 0.1}]
+        set pad [expr {$lower == 5 ? 0.82 : 0.35}]
+        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        set step [expr {$lower == 5 ? 1.0 : 0.6}]
+        rect metal$lower [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + $step + 0.35}] [expr {$y + 0.35}]
+        set x [expr {$x + $step}]
+        set level $lower
+    }
+    pin $net $x $y
+}
+
+
+drc off
+snap internal
+load $cell
+
+# transistor row
+set x 1.5
+foreach {type list} [list sg13_lv_pmos $pmos sg13_lv_nmos $nmos] {
+    if {$type eq "sg13_lv_nmos"} {
+        set xwell [expr {$x - 0.4}]
+        rect nwell -0.31 -0.6 $xwell 5.0
+        tap ntap 0 3.6 VIN [expr {$xwell - 0.6}]
+        tap ptap [expr {$x + 0.2}] 0 VSS
+        set x [expr {$x + 1.8}]
+    }
+    foreach {inst w l drain gate source} $list {
+        set short [expr {$l < 0.2}]
+        set extra [expr {$short ? {viagate 0} : {}}]
+        set terms [device $type $inst $x 0 w $w l $l topc 1 botc 0 {*}$extra]
+        diffpin $terms D $drain
+        diffpin $terms S $source
+        gatepin $terms G $gate [expr {$short ? 0.75 : 0}]
+        set x [expr {[lindex $::lastbox 2] + ($short ? 1.0 : 0.5)}]
+    }
+}
+tap ntap 0 0 VIN
+tap ptap [expr {$x + 0.2}] 0 VSS
+set xend [expr {$x + 2.0}]
+
+# Timing resistor, eight vertical segments joined alternately at the bottom
+# and the top, so both ends come out at the top.
+set ytop -15.0
+set xr $xend
+for {set k 1} {$k <= 8} {incr k} {
+    set r($k) [device rppd xr$k [expr {$xr + 2.0*($k - 1)}] [expr {$ytop - 22.0}] w 0.5 l 20 guard 0 bar 0]
+}
+for {set k 1} {$k < 8} {incr k} {
+    set end [expr {$k % 2 ? "R2" : "R1"}]
+    lassign [dict get $r($k) $end] xa ya
+    lassign [dict get $r([expr {$k + 1}]) $end] xb yb
+    rect metal1 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xb + 0.2}] [expr {$ya + 0.2}]
+}
+for {set k 1} {$k <= 8} {incr k} {
+    foreach end {R1 R2} {
+        lassign [dict get $r($k) $end] xa ya
+        rect metal2 [expr {$xa - 0.1}] [expr {$ya - 0.4}] [expr {$xa + 0.1}] [expr {$ya + 0.4}]
+    }
+}
+lassign [dict get $r(1) R1] xa ya
+pin RTOP $xa $ya
+lassign [dict get $r(8) R1] xa ya
+pin D $xa $ya
+
+# timing capacitor, D on the top plate
+set xc [expr {$xr + 18.0}]
+set cap [device cap_cmim xc $xc [expr {$ytop - 30.0}] w 26 l 26]
+rect metal6 [expr {$xc + 11.0}] [expr {$ytop - 4.0}] [expr {$xc + 13.0}] [expr {$ytop + 0.64}]
+rect metal6 [expr {$xc + 11.0}] [expr {$ytop - 1.0}] [expr {$xc + 14.64}] [expr {$ytop + 0.64}]
+stack [expr {$xc + 13.82}] [expr {$ytop - 0.18}] 6 D
+rect metal5 [expr {$xc + 27.0}] [expr {$ytop - 20.0}] [expr {$xc + 29.0}] [expr {$ytop - 3.0}]
+rect metal5 [expr {$xc + 26.0}] [expr {$ytop - 20.0}] [expr {$xc + 29.0}] [expr {$ytop - 16.0}]
+stack [expr {$xc + 28.0}] [expr {$ytop - 3.5}] 5 VSS
+
+channel $tracks -2.2
+foreach net $ports { portlabel $net }
+
+select top cell
+gds write $cell.gds
+
+# Magic writes no EXTBlock over rppd, so it is added from the resistor
+# layer, grown by 0.3 um.
+set script [open extblock.py w]
+puts $script {
+import klayout.db as db
+layout = db.Layout()
+layout.read("preamp_oneshot.gds")
+top = layout.top_cell()
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+top.shapes(layout.layer(111, 0)).insert(body.sized(300 if layout.dbu < 0.005 else 0.3 / layout.dbu).merged())
+layout.write("preamp_oneshot.gds")
+}
+close $script
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+exec $python extblock.py
+file delete extblock.py
+quit -noprompt
