@@ -32,9 +32,9 @@ sim-%: ctrl
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+layout: build/gds/preamp_stage1.gds build/gds/preamp_stage2.gds build/gds/preamp_oneshot.gds
 
-# Magic runs in build/gds, where it leaves the generated device cells.
+# Magic runs in build/gds, so the files a script writes stay there.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \

@@ -3,7 +3,7 @@
 # capacitor array lies below the channel.
 
 set cell preamp_stage1
-set tracks {VIN VAP G X SWB SW SWAB SWA VREF VREG A T VSS}
+set tracks {VIN X G VREF VREG A SWB SW SWAB SWA T VAP VSS}
 set ports {VIN VSS VREF VREG SW SWB SWA SWAB X G VAP}
 
 # helpers
