@@ -3,7 +3,7 @@
 # channel below, where each net has one Metal3 track.
 
 set cell preamp_stage2
-set tracks {VIN VAP VAN VREF SINK VSS}
+set tracks {VIN VAP VAN VREF VSS}
 set ports {VIN VSS VREF VAP VAN}
 
 # helpers
@@ -122,17 +122,16 @@ snap internal
 load $cell
 
 # devices
-set pmos [device sg13_lv_pmos xp6 1.5 0 w 1.2 l 0.5 topc 1 botc 0]
-set diode [device sg13_lv_nmos xn6 6.0 0 w 0.6 l 1.0 topc 1 botc 0]
-set upper [device sg13_lv_nmos xn7a 9.0 0 w 0.3 l 40 topc 1 botc 0]
-set lower [device sg13_lv_nmos xn7b 51.0 0 w 0.3 l 40 topc 1 botc 0]
+set pmos [device sg13_lv_pmos xp6 1.5 0 w 2.4 l 0.5 topc 1 botc 0]
+set diode [device sg13_lv_nmos xn6 6.0 0 w 1.2 l 1.0 topc 1 botc 0]
+set sink [device sg13_lv_nmos xn7 9.0 0 w 0.3 l 40 topc 1 botc 0]
 
 # well and taps
 tap ntap 0 0 VIN
-rect nwell -0.31 -0.6 3.6 2.1
+rect nwell -0.31 -0.6 3.6 3.3
 tap ptap 4.3 0 VSS
-tap ptap 10.5 -1.5 VSS 80.0
-tap ptap 92.8 0 VSS
+tap ptap 10.5 -1.5 VSS 38.0
+tap ptap 50.8 0 VSS
 
 # pins
 diffpin $pmos D VAN
@@ -141,12 +140,9 @@ gatepin $pmos G VAP
 diffpin $diode D VAN
 diffpin $diode S VSS
 gatepin $diode G VAN
-diffpin $upper D VAN
-diffpin $upper S SINK
-gatepin $upper G VREF
-diffpin $lower D SINK
-diffpin $lower S VSS
-gatepin $lower G VREF
+diffpin $sink D VAN
+diffpin $sink S VSS
+gatepin $sink G VREF
 
 channel $tracks -2.2
 foreach net $ports { portlabel $net }

@@ -30,6 +30,25 @@ series AC source, with 1 Gohm from VAP holding the bias.
 the kick on VAP when the switch opens. The window now ends 2 ns before SW
 falls.
 
+**Stage 2 gain of -2.9 at slow with a constant sink.** The first sink
+(0.15u/20u, gate at VREF) took about 0.65 uA of a 1.2 uA stage at ss and
+-20 C, because the tail of stage 1 sits in triode there while the sink does
+not, so the two currents do not track. The diode then carried little current
+and its transconductance fell. Stage 2 now runs at about 4.5 uA and the sink
+takes about a sixth of it, which gives a2 of -1.07 to -1.14.
+
+**Undershoot slowed by the sink's own channel.** Drawn as two 0.3u/40u devices
+in series (a 0.15 um device comes out of the generator with a Metal1 notch),
+the sink loaded VAN with about 24 um2 of gate. fn50_mhz at tt fell from 138 to
+86 MHz and tfmax_n_ns rose from 102 to 234 ns against the single 0.15u/40u
+device. The sink is now one 0.3u/40u device with the stage current raised to
+match.
+
+**Extracted gain 5.46 to 5.65 against 5.87 to 6.01 on the schematic.** In the
+first stage 1 layout the VAP track ran next to the X and G tracks, and the
+coupling added to Cf. With VAP moved beside T and VSS the extracted gain is
+5.57 to 5.77.
+
 ## VCO
 
 **Oscillator never started.** The operating point landed on the metastable
