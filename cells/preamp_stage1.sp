@@ -9,9 +9,9 @@
 .subckt preamp_stage1 VIN VSS VREF VREG SW SWB SWA SWAB X G VAP
 
 * inverter
-XP1 VAP G VIN VIN sg13_lv_pmos w=3u l=0.5u $ moderate inversion at 6 uA, so VAP rests well below VIN and can still rise for an undershoot
+XP1 VAP G VIN VIN sg13_lv_pmos w=3u l=0.5u $ moderate inversion at about 5 uA, so VAP rests well below VIN and can still rise for an undershoot
 XN1 VAP G T VSS sg13_lv_nmos w=2u l=1u $ weak inversion, cascodes the tail
-XN2 T VREF VSS VSS sg13_lv_nmos w=0.6u l=9.5u $ tail about 6 uA with its gate at VREF, for a reset time constant near 10 ns
+XN2 T VREF VSS VSS sg13_lv_nmos w=0.6u l=9.5u $ tail of 3.6 to 5.4 uA over the corners with its gate at VREF, for a reset time constant near 10 ns
 
 * reset switch
 XN3 X SW VAP VSS sg13_lv_nmos w=1u l=0.13u $ weak near 0.7 V at slow, the pMOS does most of the work

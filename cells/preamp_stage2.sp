@@ -5,7 +5,7 @@
 * The sink beside the diode keeps VAN falling at its own current when VAP
 * rises, where the diode alone would fade out.
 .subckt preamp_stage2 VIN VSS VREF VAP VAN
-XP6 VAN VAP VIN VIN sg13_lv_pmos w=2.4u l=0.5u $ four fifths of XP1, mirrors it at about 4.5 uA, so the sink stays a small share
+XP6 VAN VAP VIN VIN sg13_lv_pmos w=2.4u l=0.5u $ four fifths of XP1, mirrors it at about 4 uA, so the sink stays a small share
 XN6 VAN VAN VSS VSS sg13_lv_nmos w=1.2u l=1u $ weak inversion for a gain near -1, long enough to hold VAN above 0.3 V at fast
 * A 0.15 um sink would be smaller, but the kit's generator draws it with a
 * Metal1 notch, and two 0.3 um devices in series load VAN with their channel.

@@ -34,7 +34,7 @@ falls.
 (0.15u/20u, gate at VREF) took about 0.65 uA of a 1.2 uA stage at ss and
 -20 C, because the tail of stage 1 sits in triode there while the sink does
 not, so the two currents do not track. The diode then carried little current
-and its transconductance fell. Stage 2 now runs at about 4.5 uA and the sink
+and its transconductance fell. Stage 2 now runs at about 4 uA and the sink
 takes about a sixth of it, which gives a2 of -1.07 to -1.14.
 
 **Undershoot slowed by the sink's own channel.** Drawn as two 0.3u/40u devices
