@@ -6,7 +6,8 @@ CORNER  ?= tt
 RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/vco.gds
+PREAMP  := build/gds/preamp_stage1.gds build/gds/preamp_stage2.gds build/gds/preamp_oneshot.gds
+LAYOUTS := build/gds/vco.gds $(PREAMP)
 
 .PHONY: all ctrl loop lint test pytest signoff layout extra crossings clean
 
@@ -25,12 +26,19 @@ $(COSIM): $(RTL)
 
 layout: $(LAYOUTS)
 
-# Each script writes its own GDS from the project's root.
-build/gds/%.gds: layout/%.tcl
+# The VCO script writes its GDS from the project's root.
+build/gds/vco.gds: layout/vco.tcl layout/extblock.py
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
-	    || (cat build/gds/$*.log; exit 1)
-	test -s $@ || (cat build/gds/$*.log; echo "magic made no $@"; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/vco.log 2>&1 \
+	    || (cat build/gds/vco.log; exit 1)
+	test -s $@ || (cat build/gds/vco.log; echo "magic made no $@"; exit 1)
+
+# The preamplifier scripts run in build/gds, so the files they write stay there.
+$(PREAMP): build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
+	    || (cat $*.log; exit 1)
+	test -s $@ || (cat build/gds/$*.log; echo "Magic made no $@"; exit 1)
 
 lint:
 	verilator --lint-only -Wall --top-module dldo_ctrl_cosim $(RTL)

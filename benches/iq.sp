@@ -1,6 +1,7 @@
 iq: quiescent current at zero load and code 0, then a wake-up ramp to 5 mA
 
 .include $ROOT/cells/dldo.sp
+.include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
 .param tsup=1u trst=2u

@@ -1,6 +1,7 @@
 loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
 
 .include $ROOT/cells/dldo.sp
+.include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
 .param tsup=0.5u trst=1u

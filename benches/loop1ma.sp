@@ -1,6 +1,7 @@
 loop1ma: whole regulator at a steady 1 mA, mean error, ripple and clock rate
 
 .include $ROOT/cells/dldo.sp
+.include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
 .param tsup=0.5u trst=1u
