@@ -8,12 +8,9 @@ xcomp VIN VSS VREF VREG CLK TRIM0 TRIM1 TRIM2 TRIM3 UP comp
 xpstage VIN VSS VREG CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 pstage
 xctrl VIN VSS CLK RST_N UP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 AZ PARKP PARKN dldo_ctrl
 
-* Estimated wire loads, until the core is drawn
-* Analog nets in the core are short; the clock, code and control nets run
-* about 100 to 300 um to the controller and the array.
-cwvap VAP VSS 3f
-cwvan VAN VSS 3f
-cwsw SW VSS 8f
+* Estimated wire loads on the nets that no drawn cell holds yet
+* The clock, code and control nets run about 100 to 300 um to the controller
+* and the array.
 cwclk CLK VSS 25f
 cwup UP VSS 15f
 cwaz AZ VSS 15f
