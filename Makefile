@@ -27,7 +27,7 @@ layout: $(LAYOUTS)
 
 # Each script writes its own GDS from the project's root.
 build/gds/%.gds: layout/%.tcl
-	mkdir -p build/gds
+	mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
 	    || (cat build/gds/$*.log; exit 1)
 	test -s $@ || (cat build/gds/$*.log; echo "magic made no $@"; exit 1)

@@ -1,15 +1,26 @@
-* VCO alone: top CLK rate with either coupling input stepped down by 300 mV
+* VCO alone: resting rate, and top CLK rate on a large error of either sign
 
-* supply and inputs
+* supply
 VSUP vin 0 {vdd}
-* VAP and VAN come from 1 kohm, about the preamplifier's output resistance
-VAPSRC vapsrc 0 pwl(0 0.8 0.5u 0.8 0.5001u 0.5 0.9u 0.5 0.9001u 0.8)
-RAP vapsrc vap 1k
-VANSRC vansrc 0 pwl(0 0.35 1.2u 0.35 1.2001u 0.05)
-RAN vansrc van 1k
-* auto-zero at start and again before the second window, 100 ps edges
-VSW swsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 1.0u 0 1.0001u {vdd} 1.05u {vdd} 1.0501u 0)
+
+* coupling inputs as the preamplifier drives them, 10 kohm source each
+* Stage 2 inverts stage 1, so VAP and VAN always move apart. An undershoot
+* (2.3 us) takes VAP up to VIN and VAN down to 0.05 V, which drives XIN. An
+* overshoot (2.9 us) moves both by 0.4 V the other way, which drives XIP.
+VAPSRC vapsrc 0 pwl(0 1.0 2.3u 1.0 2.3001u {vdd} 2.7u {vdd} 2.7001u 1.0
++ 2.9u 1.0 2.9001u 0.6)
+RAP vapsrc vap 10k
+VANSRC vansrc 0 pwl(0 0.45 2.3u 0.45 2.3001u 0.05 2.7u 0.05 2.7001u 0.45
++ 2.9u 0.45 2.9001u 0.85)
+RAN vansrc van 10k
+
+* auto-zero at the start and before each step, 100 ps edges
+VSW swsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0
++ 2.2u 0 2.2001u {vdd} 2.25u {vdd} 2.2501u 0
++ 2.8u 0 2.8001u {vdd} 2.85u {vdd} 2.8501u 0)
 RSW swsrc sw 50
+
+* unused inputs
 VLOW low 0 0
 RPARKP low parkp 50
 RPARKN low parkn 50
@@ -23,25 +34,37 @@ CCLK clk 0 30f
 set num_threads=1
 * The maximum step is 0.1 ns, as in every bench that holds the VCO
 save v(clk) v(vin)
-tran 0.1n 1.6u 0 0.1n
+tran 0.1n 3.3u 0 0.1n
 let half = v(vin)[0]/2
-let t_p1 = -1
-let t_p6 = -1
-meas tran t_p1 when v(clk)=half rise=1 from=0.6u
-meas tran t_p6 when v(clk)=half rise=6 from=0.6u
+
+* rest, two periods after the first rising edge
+let t_r1 = -1
+let t_r3 = -1
+meas tran t_r1 when v(clk)=half rise=1 from=0.25u
+meas tran t_r3 when v(clk)=half rise=3 from=0.25u
+if t_r1 > 0 and t_r3 > t_r1 and t_r3 < 2.2u
+  let f0_mhz = 2/(t_r3 - t_r1)/1e6
+  echo "f0_mhz = $&f0_mhz"
+end
+
+* each side, five periods from 50 ns after its step
 let t_n1 = -1
 let t_n6 = -1
-meas tran t_n1 when v(clk)=half rise=1 from=1.3u
-meas tran t_n6 when v(clk)=half rise=6 from=1.3u
-if t_p1 > 0 and t_p6 > t_p1 and t_p6 < 0.9u and t_n1 > 0 and t_n6 > t_n1
-  let fmax_p = 5/(t_p6 - t_p1)/1e6
+meas tran t_n1 when v(clk)=half rise=1 from=2.35u
+meas tran t_n6 when v(clk)=half rise=6 from=2.35u
+let t_p1 = -1
+let t_p6 = -1
+meas tran t_p1 when v(clk)=half rise=1 from=2.95u
+meas tran t_p6 when v(clk)=half rise=6 from=2.95u
+if t_n1 > 0 and t_n6 > t_n1 and t_n6 < 2.7u and t_p1 > 0 and t_p6 > t_p1
   let fmax_n = 5/(t_n6 - t_n1)/1e6
-  let fmax_mhz = fmax_p
-  if fmax_n > fmax_p
-    let fmax_mhz = fmax_n
+  let fmax_p = 5/(t_p6 - t_p1)/1e6
+  let fmax_mhz = fmax_n
+  if fmax_p < fmax_n
+    let fmax_mhz = fmax_p
   end
-  echo "fmax_p_mhz = $&fmax_p"
   echo "fmax_n_mhz = $&fmax_n"
+  echo "fmax_p_mhz = $&fmax_p"
   echo "fmax_mhz = $&fmax_mhz"
 end
 .endc
