@@ -37,13 +37,13 @@ save v(clk) v(vin)
 tran 0.1n 3.3u 0 0.1n
 let half = v(vin)[0]/2
 
-* rest, two periods after the first rising edge
+* rest, one period after the first rising edge
 let t_r1 = -1
-let t_r3 = -1
+let t_r2 = -1
 meas tran t_r1 when v(clk)=half rise=1 from=0.25u
-meas tran t_r3 when v(clk)=half rise=3 from=0.25u
-if t_r1 > 0 and t_r3 > t_r1 and t_r3 < 2.2u
-  let f0_mhz = 2/(t_r3 - t_r1)/1e6
+meas tran t_r2 when v(clk)=half rise=2 from=0.25u
+if t_r1 > 0 and t_r2 > t_r1 and t_r2 < 2.2u
+  let f0_mhz = 1/(t_r2 - t_r1)/1e6
   echo "f0_mhz = $&f0_mhz"
 end
 

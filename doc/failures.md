@@ -156,11 +156,33 @@ Metal2 over each stripe and a larger Metal2 pad on each resistor end. Gate
 vias are turned off (viagate 0) because their Metal2 sits too close to the
 stripes at L = 0.13 um.
 
-**Top rate of 34 MHz on the extracted netlist.** The VCO bench alone gives
-fmax_mhz of 34 at tt on the extracted netlist and 172 MHz on the same netlist
-without its wiring capacitance. With one track per net the channel is 40
-tracks (24 um) deep, so every pin drops through a long vertical, and the
-logic and detector nets carry 13 to 35 fF against a few femtofarads in the
-schematic. Shorter drops (tracks shared by nets that do not overlap) and the
-logic in a more compact group are the next step. Until then the loop would
-lose most of its fast band once the drawn VCO is simulated in it.
+**Top rate of 34 MHz on the extracted netlist.** The first cut put every
+device in one row over a channel with one Metal2 track per net, 40 tracks
+deep, and the logic and detector nets carried 13 to 35 fF. The layout now has
+a pMOS row over one channel and an nMOS row under it, with the gate contacts
+facing the channel. Inverters stack their pMOS over their nMOS, the long bias
+nMOS sit in a row under the VSS rail, and nets that do not overlap share a
+track. The channel is 10 tracks deep, the logic nets carry 4 to 9 fF and the
+whole wiring is 380 fF (592 fF before).
+
+**Still half the schematic's top rate.** The cell testbench steps the coupling
+inputs through 10 kohm for each error sign and takes the lesser top rate. Its
+row asks for 0.85 of the schematic's worst corner, so the drawn VCO fails it.
+
+| corner | f0 schematic | f0 extracted | fmax schematic | fmax extracted |
+|---|---|---|---|---|
+| tt | 1.19 MHz | 0.85 MHz | 190 MHz | 94 MHz |
+| slow | 0.91 MHz | 0.90 MHz (one period after the window) | 176 MHz | 91 MHz |
+| fast | 1.62 MHz | 1.18 MHz | 165 MHz | 83 MHz |
+
+At tt the extracted netlist reaches 256 MHz with no wiring capacitance and
+126 MHz with the wiring of the analog nets (CC, GP, GN, SP, SN, VR, S, K)
+removed, so the logic nets still cost about half of the rate. The detector
+and flip-flop run at twice the CLK rate, where a minimum inverter loads its
+driver with about 1 fF, so every femtofarad of track counts. QB, RST and CKB
+run side by side along the whole flip-flop and are the largest of them. The
+next step is to fold the flip-flop so that its feedback net stays local. A
+0.3 um column gap with the reset switches beside the limiter was tried, but
+XNK's K riser then met a switch stripe in every order tried, and the same gap
+with the switches back in the logic region gave 87 MHz at tt, which is not
+understood yet.
