@@ -146,7 +146,7 @@ unsettled step voids settle_us.
 
 **Bent rppd extracted with both terminals on one net.** Magic extracts the
 PCell's snake form of XR0 (w = 0.5 um) as one device with its two ends shorted
-and a meaningless l and w. XR0 is drawn as 25 straight segments of 64 um with
+and a meaningless l and w. XR0 is drawn as 32 straight segments of 50 um with
 Metal1 jumpers, which LVS merges back into the schematic's 1600 um.
 
 **DRC errors from the MOS generator at minimum width.** The drain and source
