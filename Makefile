@@ -28,7 +28,7 @@ layout: $(LAYOUTS)
 
 # The VCO script writes its GDS from the project's root.
 build/gds/vco.gds: layout/vco.tcl layout/extblock.py
-	mkdir -p build/gds
+	mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/vco.log 2>&1 \
 	    || (cat build/gds/vco.log; exit 1)
 	test -s $@ || (cat build/gds/vco.log; echo "magic made no $@"; exit 1)
