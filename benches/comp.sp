@@ -13,8 +13,8 @@ VREGS regsrc 0 dc {vref}
 VPRE regpre regsrc pulse(0 0 0 100p 100p 1 2)
 RESR regpre vregp 1
 
-* clock, 250 MHz, first falling edge at 1 ns
-VCLK clk 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 1.9n 4n)
+* clock, 250 MHz, first rising edge at 1 ns
+VCLK clk 0 dc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 RCLK clk clkp 50
 
 * trim pins
@@ -36,6 +36,7 @@ XLOADP upb up loadsup loadsup sg13_lv_pmos w=0.6u l=0.13u ng=1
 XLOADN upb up 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .control
+set num_threads=1
 save v(sup) v(refsrc) v(up) v(clkp) v(vrefp) v(vin) i(vsup)
 
 op
@@ -91,8 +92,12 @@ let off7 = $flip7 * 1e3
 let offm1 = $flip9 * 1e3
 let offm7 = $flip15 * 1e3
 let step = ((off1 - offset) + (off7 - offset) / 7 + (offset - offm1) + (offset - offm7) / 7) / 4
+let upper = off7 - offset
+let lower = offset - offm7
+let range = min(upper, lower)
 echo offset_mv = $&offset
 echo step_mv = $&step
+echo range_mv = $&range
 echo off1_mv = $&off1
 echo off7_mv = $&off7
 echo offm1_mv = $&offm1
@@ -114,9 +119,9 @@ foreach sign 1 -1
   tran 5p 8n
   let delay = -1
   if $sign = 1
-    meas tran delay trig v(clkp) val=$half fall=1 targ v(up) val=$settledhigh rise=1 from=4.5n
+    meas tran delay trig v(clkp) val=$half rise=1 targ v(up) val=$settledhigh rise=1 from=4.5n
   else
-    meas tran delay trig v(clkp) val=$half fall=1 targ v(up) val=$settledlow fall=1 from=4.5n
+    meas tran delay trig v(clkp) val=$half rise=1 targ v(up) val=$settledlow fall=1 from=4.5n
   end
   let disturbance = abs(v(vrefp) - $vref)
   meas tran kick max disturbance from=0.5n to=8n
@@ -155,10 +160,10 @@ else
   echo e_fj measurement failed
 end
 
-* static current, latched with CLK low and precharged with CLK high
+* static current, latched with CLK high and precharged with CLK low
 destroy all
 alter @vpre[pulse] = [ 0 0 0 100p 100p 1 2 ]
-alter @vclk[pulse] = [ $vdd 0 1n 100p 100p 199n 1 ]
+alter @vclk[pulse] = [ 0 $vdd 1n 100p 100p 199n 1 ]
 tran 100p 400n 0 1n
 let draw = -i(vsup)
 let latched = -1
