@@ -21,7 +21,7 @@ CUP up 0 10f
 
 .control
 set num_threads=1
-save v(up)
+save v(up) v(sup) v(refsrc)
 
 op
 let supply = v(sup)
