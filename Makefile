@@ -6,7 +6,7 @@ CORNER  ?= tt
 RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
 
-.PHONY: all ctrl loop lint test pytest signoff clean
+.PHONY: all ctrl loop lint test pytest signoff clean layout
 
 all: ctrl loop
 
@@ -29,6 +29,16 @@ loop: ctrl
 
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
+
+layout: build/gds/comp.gds
+
+# Magic runs in its own folder, where it leaves its scratch files.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/magic/$*
+	cd build/magic/$* && GDS=$(abspath $@) magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $(abspath $<) > magic.log 2>&1 || (cat magic.log; exit 1)
+	test -s $@ || (cat build/magic/$*/magic.log; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
