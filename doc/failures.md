@@ -104,6 +104,25 @@ reads the second decision.
 so .noise fails, and an ngspice error voids the run. The noise estimate is
 still missing.
 
+**Offset sigma of 8.1 to 8.8 mV after the move to the rising edge.** The
+trim range at slow (19.5 mV) is short of four sigma (35 mV), and at tt
+(26 mV against 32 mV). Runs with mismatch on one group of devices at a time
+(10 to 12 samples at slow) put most of it on the latch nMOS, about 5 mV,
+against 1.9 mV for the 10 um input pair and 0.5 mV for the resets. Longer
+latch channels helped more than width (8u/0.35u gave 3.3 mV), but they and a
+wider latch pMOS pushed the decision at slow past 1 ns, so 6u/0.25u is kept.
+Not fixed yet.
+
+**Trim step still follows the overdrive.** Any trim that adds current beside
+one input device shifts the flip point by about the current ratio times
+I/gm, so the step at slow is about 0.75 of the step at tt and 1.4 times at
+fast, even with 0.45 um units. At 0.15 um the narrow-channel shift made it
+0.56 of tt.
+
+**Slower decisions from a weaker tail or a wider pair.** A 1.5 um tail gave
+1.10 ns at slow and a 20 um pair gave 1.00 ns with half the trim step, so
+both were dropped.
+
 ## Power stage
 
 **Driver delays spread from 95 to 194 ps.** One three-stage taper cannot serve
