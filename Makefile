@@ -7,7 +7,7 @@ RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PREAMP  := build/gds/preamp_stage1.gds build/gds/preamp_stage2.gds build/gds/preamp_oneshot.gds
-LAYOUTS := build/gds/vco.gds $(PREAMP)
+LAYOUTS := build/gds/vco.gds build/gds/comp.gds $(PREAMP)
 
 .PHONY: all ctrl loop lint test pytest signoff layout extra crossings clean
 
@@ -48,6 +48,13 @@ loop: ctrl
 
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
+
+# The comparator script runs in its own folder and writes the GDS named by GDS.
+build/gds/comp.gds: layout/comp.tcl
+	mkdir -p build/gds build/magic/comp
+	cd build/magic/comp && GDS=$(abspath $@) magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 || (cat magic.log; exit 1)
+	test -s $@ || (cat build/magic/comp/magic.log; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
