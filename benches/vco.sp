@@ -58,10 +58,10 @@ RUZERO low ucodez 50
 XUNIT vinu 0 ureg ucode0 ucodez ucodez ucodez ucodez ucodez ucodez ucodez pstage
 
 .control
-* The maximum step is 0.1 ns. From 0.2 ns up, the transient stops with
-* "timestep too small" at a firing of the VCO.
+* The maximum step is 0.07 ns. At 0.1 ns the fast corner stopped with
+* "timestep too small" at a firing of the VCO near 13.4 us.
 save v(clk) v(vin) i(vammeter) i(vureg)
-tran 0.1n 14.8u 0 0.1n
+tran 0.07n 14.8u 0 0.07n
 let half = v(vin)[0]/2
 
 * unit current of the array

@@ -95,6 +95,13 @@ an ideal supply, and with trap. Every stall starts at a fast edge reached with
 steps near 1 ns, and Newton then fails down to delmin. The 0.1 ns maximum step
 stays in every bench that holds the VCO.
 
+**The vco bench stopped at fast with a 0.1 ns step.** With the second-cut
+preamplifier the fast corner stopped with "timestep too small" at a firing near
+13.4 us, at the end of the -50 mV window. The cause is the simulator's
+handling of a rejected step with the kit's PSP103 (see the tool notes and the
+bench_cpu row of the pending list), not the circuit. The bench now runs with a
+0.07 ns maximum step, which passed at fast (signoff sim, vco bench at fast).
+
 ## Comparator
 
 **Flip points not monotonic in the trim code.** The first NAND latch loaded
