@@ -73,12 +73,12 @@ at tt and slow (about 18 each), the iq bench (about 12) and each vcomin sample
 
 | block | source | function |
 |---|---|---|
-| preamp | cells/preamp.sp | Stage 1 with capacitive feedback (G = Cin/Cf = 10), auto-zeroed on SW; stage 2, a pMOS common source with an nMOS diode at the same inversion level (gain -1); a one-shot that turns each rising AZ edge into SW, held by RST_N. |
-| vco | cells/vco.sp | Current-summing Schmitt-trigger relaxation oscillator. The pair's gates are AC-coupled from VAP and VAN and reset during SW to a replica that carries the rest current from an rppd reference. A limiter clamps the top rate. PARKP cuts the Ip device, PARKN the In device. Divide by two, and a mux to CLK_EXT. |
-| comp | cells/comp.sp | StrongARM latch with nMOS inputs and an SR latch. It decides at the falling edge of CLK and holds UP (VREG below VREF) until the next one. 4-bit sign-magnitude trim, TRIM3 the sign. |
+| preamp | cells/preamp.sp with leaves cells/preamp_stage1.sp, preamp_stage2.sp, preamp_oneshot.sp | Stage 1 with capacitive feedback (G = Cin/Cf, seven MIM units over one, about 6), auto-zeroed on SW; stage 2, a pMOS common source with an nMOS diode and a small sink beside it (gain -1); a one-shot that turns each rising AZ edge into SW (about 55 to 95 ns), held by RST_N. Drawn, each leaf its own cell. |
+| vco | cells/vco.sp | Current-summing Schmitt-trigger relaxation oscillator. The pair's gates are AC-coupled from VAP and VAN and reset during SW to a replica that carries the rest current from an rppd reference. A limiter clamps the top rate. PARKP cuts the Ip device, PARKN the In device. Divide by two, and a mux to CLK_EXT. Drawn, but the loop still simulates its schematic (see Layout). |
+| comp | cells/comp.sp | StrongARM latch with nMOS inputs and an SR latch. It decides at the rising edge of CLK and holds UP (VREG below VREF) until the next one. 4-bit sign-magnitude trim of mirrored unit fingers beside the input pair, TRIM3 the sign. |
 | pstage | cells/pstage.sp | Eight binary-weighted sg13_lv pMOS (1.1 um fingers, one device per bit) with three-stage drivers matched to about 180 ps. |
-| dldo_ctrl | rtl/dldo_ctrl.sv | Captures UP at the rising edge in one flip-flop and steps the code at the falling edge, saturating at 0 and 255. Raises AZ for one clock at reset release, after five successive inversions, and 127 clocks after the last auto-zero. PARK_P at code 0, PARK_N at code 255. |
-| dldo | cells/dldo.sp | Top level with estimated wire loads; the controller runs in ngspice through d_cosim and Verilator (cells/ctrl_cosim.sp). |
+| dldo_ctrl | rtl/dldo_ctrl.sv | Captures UP at the falling edge in one flip-flop; the code is a latch, open while CLK is low, that shows the stored code stepped by one towards that decision, saturating at 0 and 255. AZ moves at the rising edge: one clock at reset release, after five successive inversions, and 127 clocks after the last auto-zero. PARK_P at code 0, PARK_N at code 255. |
+| dldo | cells/dldo.sp | Top level with estimated wire loads on the nets that no drawn cell holds; the controller runs in ngspice through d_cosim and Verilator (cells/ctrl_cosim.sp). |
 
 ## Pins
 
@@ -95,11 +95,19 @@ at tt and slow (about 18 each), the iq bench (about 12) and each vcomin sample
 
 ## Timing
 
-The comparator decides at the falling edge of CLK. The controller captures UP
-at the next rising edge in a single flip-flop and steps the code at the
-falling edge after it, so one late decision can never split the code bits
-between code + 1 and code - 1. The array thus acts one clock period after the
-decision that moved it.
+The comparator decides at the rising edge of CLK and UP settles within 1 ns
+at slow. The controller captures UP at the falling edge in a single
+flip-flop, and the code latch, open while CLK is low, moves to the stored code
+plus or minus one at once. The array therefore acts half a period after the
+decision that moved it, and the next decision sees the new code. Because only
+that flip-flop samples the comparator, half a period after the decision, a
+late decision can never split the code bits between code + 1 and code - 1.
+The stored code takes the latch's value at the rising edge, as the latch
+closes. The top clock is held under 250 MHz, so the half period is at least
+2 ns.
+
+After RST_N rises the controller raises AZ at the first rising edge, and the
+preamplifier's one-shot gives one SW pulse. The VCO rests while SW is high.
 
 ## Building and testing
 
@@ -111,6 +119,8 @@ the pending list (signoff/pending).
 
     make          # builds the controller model and runs the loop bench at tt
     make test     # the project's own tests, then signoff run on each configuration
+    make extra    # the ramp at an auto-zero pulse, 1 mA and the wake-up, every corner
+    make crossings  # each block's shortest bench at the corner crossings
 
 `make sim-BENCH CORNER=slow` runs one bench at one corner. CI runs
 `.ci/run`, which installs the Python packages, runs `make test` and prints
@@ -118,6 +128,8 @@ the pending list.
 
 ## Documents
 
-- doc/sizing.md: hand sizing of the loop
+- doc/sizing.md: hand sizing of the loop, with the discrete-time sketch of the limit cycle
+- doc/results.md: figures of the extra runs outside CI
+- doc/crossings.md: block figures at the corner crossings
 - doc/design_review.rst: review findings and what covers each
 - doc/failures.md: design failures met on the way

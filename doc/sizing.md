@@ -121,15 +121,23 @@ is not built yet.
 ## Droop
 
 The droop has three parts: the ESR (1 ohm times 5 mA, 5 mV), the drop on
-R_out while the array lags the ramp, and the auto-zero pulse when one
-falls at the start of the ramp. Taking the worst alignment, the VCO rests for
-the pulse (118 to 174 ns over corners) and then needs a few clocks to reach
-f_max, so t_d is about 250 ns. The lag is then 10 uA/ns times 250 ns, 2.5 mA.
-The array's resistance at the settled 5 mA code is (VIN - VREG)/5 mA, and it
-rises as the pMOS leave deep triode, so the drop is at least 2.5 mA times
-R_out: 100 mV at tt and 160 mV at fast, plus the ESR. A square-law estimate at
-fast gives about 190 mV at 250 ns, which is above the specification's 180 mV.
-The loop bench therefore waits for an SW pulse before it ramps, at every
-corner. At 5 mA none came within its 2 us window at tt, slow or fast, so the
-measured droops (161, 166 and 180 mV in the loop bench) are for a ramp that
-misses the pulse, and the worst alignment is still open.
+R_out while the array lags the ramp, and the auto-zero pulse when one falls at
+the start of the ramp. With the ramp at the rising edge of SW, the VCO rests
+for the pulse (55 to 95 ns over the corners in the second cut, against 118 to
+174 ns in the first) and then needs a few clocks to reach its top rate, so the
+reaction time t_d is about 150 ns. The lag is then 10 uA/ns times 150 ns,
+1.5 mA, and at the settled 5 mA code the array's triode resistance turns it
+into about 1.5 mA times (VIN - VREG)/5 mA: 60 mV at tt and 100 mV at fast,
+plus the ESR. Once the clock runs at its top rate the array gains I_u f_max,
+12 to 38 uA/ns over the corners (vco bench, slew_ua_ns on the weaker side),
+more than the ramp's 10 uA/ns, so the lag is repaid before the ramp ends.
+
+The first cut missed this because its undershoot side never reached the ramp's
+rate: stage 2 pulled VAN down only through its diode, and the clock on an
+undershoot stayed near 60 MHz. Its droop was the array's own drop at a frozen
+code, 161 to 180 mV.
+
+A ramp that wakes the array from code 0 at zero load gets no triode help,
+because R_out at a low code is large. Its droop is the charge lost while the
+clock climbs from rest to its top rate, and the 30 mV that VREG rests above
+VREF at code 0 adds to it (wake_droop on the pending list).
