@@ -104,7 +104,7 @@ reads the second decision.
 so .noise fails, and an ngspice error voids the run. The noise estimate is
 still missing.
 
-**Offset sigma of 8.1 to 8.8 mV after the move to the rising edge.** The
+**Offset sigma of 8.0 to 8.8 mV after the move to the rising edge.** The
 trim range at slow (19.5 mV) is short of four sigma (35 mV), and at tt
 (26 mV against 32 mV). Runs with mismatch on one group of devices at a time
 (10 to 12 samples at slow) put most of it on the latch nMOS, about 5 mV,
