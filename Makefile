@@ -5,6 +5,9 @@ PYTHON  ?= python3
 CORNER  ?= tt
 RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COMP    := build/gds/comp.gds
+LAYOUTS := $(COMP)
 
 .PHONY: all ctrl loop lint test pytest signoff clean layout
 
@@ -30,15 +33,14 @@ loop: ctrl
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
 
-layout: build/gds/comp.gds
+layout: $(LAYOUTS)
 
-# Magic runs in its own folder, where it leaves its scratch files.
-build/gds/%.gds: layout/%.tcl
-	mkdir -p build/gds build/magic/$*
-	cd build/magic/$* && GDS=$(abspath $@) magic -dnull -noconsole \
-	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    $(abspath $<) > magic.log 2>&1 || (cat magic.log; exit 1)
-	test -s $@ || (cat build/magic/$*/magic.log; exit 1)
+# The layout scripts run in build/gds, so the files they write stay there.
+$(COMP): build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
+	    || (cat $*.log; exit 1)
+	test -s $@ || (cat build/gds/$*.log; echo "Magic made no $@"; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

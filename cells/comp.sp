@@ -45,18 +45,18 @@ XTG2 X1 VREG SG2 VSS sg13_lv_nmos w=1.8u l=0.5u ng=4         ; mirror of XTR2
 * trim switches
 * The bit switch and the sign switch are in series, so no decode gates are
 * needed. A disabled unit leaves its source floating.
-XSR0 SR0 TRIM0 NREF VSS sg13_lv_nmos w=0.45u l=0.13u ng=1    ; as wide as its unit at a quarter of the length
+XSR0 SR0 TRIM0 NREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; narrowest whose contacts and gate via clear each other
 XSR1 SR1 TRIM1 NREF VSS sg13_lv_nmos w=0.9u l=0.13u ng=1    ; scaled with the bit
 XSR2 SR2 TRIM2 NREF VSS sg13_lv_nmos w=1.8u l=0.13u ng=1     ; scaled with the bit
 XSREF NREF TRIMB3 TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; carries up to seven units
-XSG0 SG0 TRIM0 NREG VSS sg13_lv_nmos w=0.45u l=0.13u ng=1    ; mirror of XSR0
+XSG0 SG0 TRIM0 NREG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; mirror of XSR0
 XSG1 SG1 TRIM1 NREG VSS sg13_lv_nmos w=0.9u l=0.13u ng=1     ; mirror of XSR1
 XSG2 SG2 TRIM2 NREG VSS sg13_lv_nmos w=1.8u l=0.13u ng=1     ; mirror of XSR2
 XSREG NREG TRIM3 TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; mirror of XSREF
 
 * sign inverter
 XSP TRIMB3 TRIM3 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1   ; static, minimum
-XSN TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static, minimum
+XSN TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; static, narrowest drawn without spacing errors
 
 * output buffers
 * The latch outputs see only inverter gates, whose load does not depend on
