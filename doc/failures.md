@@ -111,7 +111,7 @@ trim range at slow (19.5 mV) is short of four sigma (35 mV), and at tt
 against 1.9 mV for the 10 um input pair and 0.5 mV for the resets. Longer
 latch channels helped more than width (8u/0.35u gave 3.3 mV), but they and a
 wider latch pMOS pushed the decision at slow past 1 ns, so 6u/0.25u is kept.
-Not fixed yet.
+Not fixed.
 
 **Trim step still follows the overdrive.** Any trim that adds current beside
 one input device shifts the flip point by about the current ratio times
@@ -122,6 +122,32 @@ fast, even with 0.45 um units. At 0.15 um the narrow-channel shift made it
 **Slower decisions from a weaker tail or a wider pair.** A 1.5 um tail gave
 1.10 ns at slow and a 20 um pair gave 1.00 ns with half the trim step, so
 both were dropped.
+
+**More integration gain cost the decision time.** We tried to raise the
+input pair's gm/I so that the latch nMOS offset is divided by a larger gain.
+All runs were at slow with 1 mV of input, and the results are in the table.
+
+| Change | tdec_ns | Mean step to code 7, 0.45 um units | Sigma, 12 samples |
+|---|---|---|---|
+| none | 0.93 | 3.1 mV | |
+| tail 1.5 um | 1.09 | 2.1 mV | |
+| pair 20u/0.5u, units doubled | 1.09 | 1.9 mV | |
+| latch nMOS 2u/0.13u, tail 1.5 um | 1.15 | 2.0 mV | |
+| latch nMOS 3u/0.13u | 1.00 | 3.6 mV | |
+| pair 14u/0.35u | 0.91 | 1.3 mV | 8.95 mV |
+| pair 20u/0.25u | 0.90 | 0.7 mV | 7.01 mV |
+| pair 20u/0.25u, latch nMOS 8u/0.35u | 1.02 | 1.5 mV (1u/0.25u units) | |
+
+The short pair is faster and has the smaller trim step that a higher gm/I
+predicts, but 12 samples showed no clear drop in sigma, and its trim units
+would have to be about 2u/0.25u each. It was not adopted, so sigma stays near
+8 to 9 mV. A double-tail latch or a trim whose step is set by a resistor
+divider was not tried.
+
+**Spacing errors in narrow fingers.** The generator's gate via on a
+0.13 um finger of 0.5 um or less is under 0.21 um from the drain's Metal2.
+The layout draws its own gate via 0.5 um above the contact, and XSN, XSR0 and
+XSG0 are 0.5 um wide.
 
 ## Power stage
 
