@@ -119,22 +119,14 @@ snap internal
 load $cell
 
 # row of fingers, type width length drain gate source
-# pMOS first under one well, then the logic nMOS, the tail, the input pair in
-# ABBAABBA between dummies, the latch nMOS, the trim units in common centroid
-# per bit between dummies, and their switches.
+# The latch pMOS and the latch nMOS meet at the well's edge, which keeps
+# OUT1 and OUT2 short. The logic, the tail, the input pair in ABBAABBA between
+# dummies, the trim units in common centroid per bit and their switches follow.
 set pmos {
     xckp1 1.2 0.13 CLKB CLK VIN
     xckp2_0 2 0.13 STROBE CLKB VIN
     xckp2_1 2 0.13 STROBE CLKB VIN
-    xro1 0.6 0.2 OUT1 STROBE VIN
-    xrx1 1 0.2 X1 STROBE VIN
-    xp1 2 0.13 OUT1 OUT2 VIN
-    xp2 2 0.13 OUT2 OUT1 VIN
-    xrx2 1 0.2 X2 STROBE VIN
-    xro2 0.6 0.2 OUT2 STROBE VIN
     xsp 0.6 0.13 TRIMB3 TRIM3 VIN
-    xb1p 1 0.13 S1 OUT1 VIN
-    xb2p 1 0.13 S2 OUT2 VIN
     xqpa 2 0.13 QM S1 VIN
     xqpb 2 0.13 Q QB QM
     xqbpa 2 0.13 QBM S2 VIN
@@ -147,12 +139,20 @@ set pmos {
     xdupa_1 2 0.13 DUM Q VIN
     xdupb_0 2 0.13 UPDUMMY S2 DUM
     xdupb_1 2 0.13 UPDUMMY S2 DUM
+    xb1p 1 0.13 S1 OUT1 VIN
+    xb2p 1 0.13 S2 OUT2 VIN
+    xro1 0.6 0.2 OUT1 STROBE VIN
+    xrx1 1 0.2 X1 STROBE VIN
+    xp1 2 0.13 OUT1 OUT2 VIN
+    xp2 2 0.13 OUT2 OUT1 VIN
+    xrx2 1 0.2 X2 STROBE VIN
+    xro2 0.6 0.2 OUT2 STROBE VIN
 }
 set nmos {
-    xckn1 0.6 0.13 CLKB CLK VSS
-    xckn2_0 1 0.13 STROBE CLKB VSS
-    xckn2_1 1 0.13 STROBE CLKB VSS
-    xsn 0.5 0.13 TRIMB3 TRIM3 VSS
+    xn1_0 3 0.25 OUT1 OUT2 X1
+    xn2_0 3 0.25 OUT2 OUT1 X2
+    xn2_1 3 0.25 OUT2 OUT1 X2
+    xn1_1 3 0.25 OUT1 OUT2 X1
     xb1n 0.5 0.13 S1 OUT1 VSS
     xb2n 0.5 0.13 S2 OUT2 VSS
     xqna 2 0.13 Q S1 VSS
@@ -163,6 +163,10 @@ set nmos {
     xupnb 1 0.13 UP S1 VSS
     xduna 1 0.13 UPDUMMY Q VSS
     xdunb 1 0.13 UPDUMMY S2 VSS
+    xsn 0.5 0.13 TRIMB3 TRIM3 VSS
+    xckn1 0.6 0.13 CLKB CLK VSS
+    xckn2_0 1 0.13 STROBE CLKB VSS
+    xckn2_1 1 0.13 STROBE CLKB VSS
     xtail_0 1.5 0.13 TAIL STROBE VSS
     xtail_1 1.5 0.13 TAIL STROBE VSS
 }
@@ -175,8 +179,6 @@ foreach slot {D A B B A A B B A D} {
     }
     incr index
 }
-lappend nmos xn1_0 3 0.25 OUT1 OUT2 X1 xn1_1 3 0.25 OUT1 OUT2 X1
-lappend nmos xn2_0 3 0.25 OUT2 OUT1 X2 xn2_1 3 0.25 OUT2 OUT1 X2
 
 # The single LSB units sit side by side at the centre, half a pitch off the
 # common centroid, and every other bit is mirrored about the centre.
@@ -195,6 +197,15 @@ lappend nmos xsref_0 2 0.13 NREF TRIMB3 TAIL xsref_1 2 0.13 NREF TRIMB3 TAIL
 lappend nmos xsg0 0.5 0.13 SG0 TRIM0 NREG xsg1 0.9 0.13 SG1 TRIM1 NREG xsg2 1.8 0.13 SG2 TRIM2 NREG
 lappend nmos xsreg_0 2 0.13 NREG TRIM3 TAIL xsreg_1 2 0.13 NREG TRIM3 TAIL
 
+# Every track of a latch or set-reset node has VSS on both sides, so that
+# the two sides see equal loads and no coupling across the latch.
+set uppernets {VSS CLK CLKB STROBE VIN VREG VSS VREF VSS OUT1 VSS OUT2 VSS S1 VSS S2 VSS Q VSS QB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIMB3}
+set lowernets {VSS VIN UP UPM UPDUMMY DUM QM QBM CLKB STROBE TAIL VSS X1 VSS X2 VSS OUT1 VSS OUT2 VSS S1 VSS S2 VSS Q VSS QB VSS TRIMB3 NREF NREG SR0 SR1 SR2 SG0 SG1 SG2}
+set bridges {}
+foreach net [lsort -unique $uppernets] {
+    if {$net in $lowernets} {lappend bridges $net}
+}
+
 # Fingers are 0.5 um apart at the diffusion, so that neighbouring source and
 # drain columns clear each other by 0.8 um or more.
 set top 0
@@ -206,7 +217,8 @@ foreach {inst w l drain gate source} $pmos {
     set x [expr {[lindex $bb 2] - 0.31 + 0.5}]
 }
 set pend $x
-set x [expr {$x + 2.5}]
+set xbridge [expr {$x + 1.2}]
+set x [expr {$xbridge + 0.8 * [llength $bridges] + 1.3}]
 set nstart $x
 foreach {inst w l drain gate source} $nmos {
     set bb [finger sg13_lv_nmos $inst $x $w $l $drain $gate $source]
@@ -221,14 +233,11 @@ tap ntap [expr {$pstart - 1.5}] $ytap [expr {$pend - $pstart + 1.5}] VIN
 rect nwell [expr {$pstart - 1.8}] -0.2 [expr {$pend + 0.3}] [expr {$ytap + 1.3}]
 tap ptap [expr {$nstart - 1.0}] $ytap [expr {$nend - $nstart + 1.0}] VSS
 
-# channels, joined past the row's end by one Metal2 bridge for each net
-# that both of them carry
-set uppernets {VSS VIN CLK CLKB STROBE VREG VREF OUT1 OUT2 TRIM0 TRIM1 TRIM2 TRIM3 TRIMB3 S1 S2 Q QB}
-set lowernets {VSS VIN CLKB STROBE TAIL X1 X2 OUT1 OUT2 SR0 SR1 SR2 SG0 SG1 SG2 NREF NREG TRIMB3 S1 S2 Q QB QM QBM UPM UP DUM UPDUMMY}
+# channels, joined between the well and the nMOS by one Metal2 bridge for
+# each net that both of them carry
 set yupper [expr {$ytap + 2.0}]
-set x [expr {$nend + 1.0}]
-foreach net $uppernets {
-    if {$net ni $lowernets} continue
+set x $xbridge
+foreach net $bridges {
     rect metal2 [expr {$x - 0.1}] -1.0 [expr {$x + 0.1}] $yupper
     pin upper $net $x $yupper
     pin lower $net $x -1.0
