@@ -149,6 +149,18 @@ divider was not tried.
 The layout draws its own gate via 0.5 um above the contact, and XSN, XSR0 and
 XSG0 are 0.5 um wide.
 
+**Offset of about -25 mV on the extracted layout.** The first wired layout
+ran OUT1 next to OUT2, Q next to QB and S1 next to S2 over 70 um, with 27 fF
+between each pair, and no decision finished. The latch devices now meet at
+the well's edge with their bridges beside them, and VSS runs between the
+tracks of each pair. The extracted netlist still flips at -25.6, -23.9 and
+-23.2 mV (tt, slow, fast), and the tdec and energy measurements find no
+decision. The two sides still differ by 2.6 fF on X (42.7 and 45.3 fF) and
+2.8 fF on OUT (25.7 and 28.5 fF), because the pins of each side spread
+differently along the row and their columns cross different numbers of
+tracks. The tracks of each pair must be made equal in length and in
+neighbours. Not fixed.
+
 ## Power stage
 
 **Driver delays spread from 95 to 194 ps.** One three-stage taper cannot serve
