@@ -7,7 +7,8 @@ RTL     := rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
 COSIM   := build/ctrl/dldo_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PREAMP  := build/gds/preamp_stage1.gds build/gds/preamp_stage2.gds build/gds/preamp_oneshot.gds
-LAYOUTS := build/gds/vco.gds build/gds/comp.gds $(PREAMP)
+COMP    := build/gds/comp.gds
+LAYOUTS := build/gds/vco.gds $(COMP) $(PREAMP)
 
 .PHONY: all ctrl loop lint test pytest signoff layout extra crossings clean
 
@@ -33,8 +34,9 @@ build/gds/vco.gds: layout/vco.tcl layout/extblock.py
 	    || (cat build/gds/vco.log; exit 1)
 	test -s $@ || (cat build/gds/vco.log; echo "magic made no $@"; exit 1)
 
-# The preamplifier scripts run in build/gds, so the files they write stay there.
-$(PREAMP): build/gds/%.gds: layout/%.tcl
+# The preamplifier and comparator scripts run in build/gds, so the files they
+# write stay there.
+$(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
 	    || (cat $*.log; exit 1)
@@ -49,12 +51,6 @@ loop: ctrl
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
 
-# The comparator script runs in its own folder and writes the GDS named by GDS.
-build/gds/comp.gds: layout/comp.tcl
-	mkdir -p build/gds build/magic/comp
-	cd build/magic/comp && GDS=$(abspath $@) magic -dnull -noconsole \
-	    -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 || (cat magic.log; exit 1)
-	test -s $@ || (cat build/magic/comp/magic.log; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
