@@ -109,6 +109,25 @@ closes. The top clock is held under 250 MHz, so the half period is at least
 After RST_N rises the controller raises AZ at the first rising edge, and the
 preamplifier's one-shot gives one SW pulse. The VCO rests while SW is high.
 
+## Layout
+
+The core is drawn by one short Magic Tcl script a cell (layout/), which places
+the kit's own device generators and wires them at explicit coordinates.
+`make layout` writes the GDS into build/gds; no GDS is committed. Each drawn
+cell has a configuration of kind analog (signoff/preamp.toml, vco.toml,
+comp.toml) with DRC in the kit's KLayout deck, LVS in netgen and one row on
+the block alone.
+
+| cell | matching | DRC, LVS | in the loop |
+|---|---|---|---|
+| preamp_stage1 | Cin and Cf from equal 6.8 um MIM units, 3 x 3 with Cf in the centre; inverter fingers interleaved | clean, match | extracted |
+| preamp_stage2 | pMOS and diode side by side | clean, match | extracted |
+| preamp_oneshot | | clean, match | extracted |
+| vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about half the schematic's top rate |
+| comp | input pair ABBAABBA with dummies; trim units common-centroid per bit | clean, match | schematic: the extracted comparator has a systematic offset from unequal wiring on its two sides |
+
+![preamplifier stage 1](doc/preamp_layout.png)
+
 ## Building and testing
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
