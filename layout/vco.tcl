@@ -13,10 +13,18 @@ set n2_top 0.0
 set vss_rail {0.8 1.8}
 set n_top 3.4
 
+# A stacked transmission gate has two gate nets in one column, so its gate
+# drops step this far to either side of the centre, and its column is wider
+# by riser less 0.25 on each side. The drops then pass each other and clear
+# the other gate's contact by the Metal1 space.
+set riser 0.5
+
 # columns, left to right
 # p and n are one device (name, finger width, length, fingers, and the nets of
 # drain, gate and source; stripes alternate drain and source from the left),
-# inv is a stacked pair of them and lead keeps a slot for a capacitor lead.
+# inv is a stacked pair of them, tg a stacked transmission gate (the nets of
+# its two sides, then the nMOS and pMOS gates) and lead keeps a slot for a
+# capacitor lead.
 set columns {
     p    {XP0     2   0.5  1 {PB PB VIN}}
     p    {XP1     0.4 0.5  1 {NB PB VIN}}
@@ -35,6 +43,9 @@ set columns {
     p    {XIN_2   4   0.5  1 {CC GN SN}}
     p    {XIP_2   4   0.5  1 {CC GP SP}}
     dummy {DUMMY_R 4  0.5  1 {VIN VIN VIN}}
+    inv  {XSWB    SWB SW}
+    tg   {XRSP    GP VR SW SWB}
+    tg   {XRSN    GN VR SW SWB}
     lead CC
     n    {XNRST   0.5 0.13 1 {CC RST VSS}}
     p    {XPD     0.4 0.5  1 {A VG CC}}
@@ -46,30 +57,19 @@ set columns {
     inv  {XC      C B}
     inv  {XD      D C}
     inv  {XE      RST D}
-    inv  {XSWB    SWB SW}
-    p    {XRSP_P  0.6 0.13 1 {GP SWB VR}}
-    n    {XRSP_N  0.3 0.13 1 {GP SW VR}}
-    p    {XRSN_P  0.6 0.13 1 {GN SWB VR}}
-    n    {XRSN_N  0.3 0.13 1 {GN SW VR}}
     inv  {XCKB    T_CKB RST}
-    p    {XMIN_P  0.6 0.13 1 {T_QB RST T_M1}}
-    n    {XMIN_N  0.3 0.13 1 {T_QB T_CKB T_M1}}
+    tg   {XMIN    T_QB T_M1 T_CKB RST}
     inv  {XM1     T_M2 T_M1}
+    tg   {XMKP    T_M3 T_M1 RST T_CKB}
     inv  {XM2     T_M3 T_M2}
-    p    {XMKP_P  0.6 0.13 1 {T_M3 T_CKB T_M1}}
-    n    {XMKP_N  0.3 0.13 1 {T_M3 RST T_M1}}
-    p    {XSIN_P  0.6 0.13 1 {T_M2 T_CKB T_S1}}
-    n    {XSIN_N  0.3 0.13 1 {T_M2 RST T_S1}}
+    tg   {XSIN    T_M2 T_S1 RST T_CKB}
     inv  {XS1     Q T_S1}
+    tg   {XSKP    T_S3 T_S1 T_CKB RST}
     inv  {XS2     T_S3 Q}
-    p    {XSKP_P  0.6 0.13 1 {T_S3 RST T_S1}}
-    n    {XSKP_N  0.3 0.13 1 {T_S3 T_CKB T_S1}}
     inv  {XQB     T_QB Q}
     inv  {XSELB   SELB CLK_SEL}
-    p    {XMUXI_P 0.6 0.13 1 {Q CLK_SEL M}}
-    n    {XMUXI_N 0.3 0.13 1 {Q SELB M}}
-    p    {XMUXE_P 0.6 0.13 1 {CLK_EXT SELB M}}
-    n    {XMUXE_N 0.3 0.13 1 {CLK_EXT CLK_SEL M}}
+    tg   {XMUXI   Q M SELB CLK_SEL}
+    tg   {XMUXE   CLK_EXT M CLK_SEL SELB}
     inv  {XO1     MB M}
     inv  {XO2     CLK MB 2.4 1.2}
 }
@@ -187,6 +187,11 @@ proc place {row spec x} {
             via m2 $gx $gy 0.2 0.2
             pin $gate m3 $gx $gy
         } else {
+            if {$riser != 0} {
+                set x0 [expr {$gx - $riser}]
+                rect m1 [expr {min($x0, $gx) - 0.16}] [expr {$gy - 0.08}] \
+                    [expr {max($x0, $gx) + 0.16}] [expr {$gy + 0.08}]
+            }
             pin $gate m1 $gx $gy
         }
     }
@@ -226,24 +231,30 @@ set leads [dict create]
 # column widths and centres
 set x 42.0
 set centres {}
+set halves {}
 foreach {type spec} $columns {
     switch $type {
         lead  {set half 0.2}
         inv   {set half [half_width 0.13 1]}
+        tg    {set half [expr {[half_width 0.13 1] + $riser - 0.25}]}
         default {lassign $spec name w l nf; set half [half_width $l $nf]}
     }
     lappend centres [expr {$x + $half}]
+    lappend halves $half
     if {[lindex $spec 0] eq "XPD"} {set lower_right [expr {$x + 0.15}]}
     set x [expr {$x + 2 * $half + $gap}]
 }
 set right [expr {$x - $gap}]
 
 # The lower row ends with XNK's drain under XPD's, so A rises where it drops.
+# XNREP moves left by lower_space so that its VR riser clears XP1's NB drop.
+set lower_space 2.0
 set lower_x $lower_right
 set lower_centres {}
 foreach spec [lreverse $lower] {
     lassign $spec name w l nf
     set half [half_width $l $nf]
+    if {$name eq "XNREP"} {set lower_x [expr {$lower_x - $lower_space}]}
     set lower_centres [linsert $lower_centres 0 [expr {$lower_x - $half}]]
     set lower_x [expr {$lower_x - 2 * $half - $gap}]
 }
@@ -261,11 +272,12 @@ set pb_x [expr {$res_x0 + $segments - 1}]
 # pins of the rows, drawn at their final heights once the channel is known
 proc draw_rows {} {
     global columns centres lower lower_centres pins res_x0 segments pb_x res_bottom
-    global leads vin_rail cap_half
+    global leads vin_rail cap_half riser halves p_bottom p_high p_low step_x
     set pins {}
     set index 0
     foreach {type spec} $columns {
         set x [lindex $centres $index]
+        set p_bottom [expr {$x - [lindex $halves $index] > $step_x ? $p_low : $p_high}]
         incr index
         switch $type {
             p     {place p $spec $x}
@@ -280,6 +292,11 @@ proc draw_rows {} {
                 if {$pw eq ""} {set pw 0.6; set nw 0.3}
                 place p [list ${name}_P $pw 0.13 1 [list $out $in VIN]] $x
                 place n [list ${name}_N $nw 0.13 1 [list $out $in VSS]] $x
+            }
+            tg    {
+                lassign $spec name a b gate_n gate_p
+                place p [list ${name}_P 0.6 0.13 1 [list $a $gate_p $b] $riser] $x
+                place n [list ${name}_N 0.3 0.13 1 [list $a $gate_n $b] -$riser] $x
             }
         }
     }
@@ -327,18 +344,32 @@ proc track_y {track} {
 # A dry pass at a nominal height gives the pin list, then the real one draws.
 set cap_half {GP 5.6 GN 5.6 CC 3.1}
 set dry 1
-set p_bottom 20.0
+set p_high 20.0
+set p_low 20.0
+set step_x 1e9
 set vin_rail {24.6 25.6}
 set res_bottom 21.0
 draw_rows
 lassign [pack] count tracks
+
+# logic step
+# Right of step_x only the lowest logic_tracks tracks are used, so the pMOS
+# row steps down there. The drops of the fast nets are then shorter.
+set logic_tracks 6
+set step_x 0.0
+dict for {net span} $tracks {
+    lassign $span track x0 x1
+    if {$track >= $logic_tracks} {set step_x [expr {max($step_x, $x1 + 0.3)}]}
+}
 set dry 0
-set p_bottom [expr {[track_y [expr {$count - 1}]] + 0.55}]
-set vin_rail [list [expr {$p_bottom + 4.6}] [expr {$p_bottom + 5.6}]]
-set res_bottom [expr {$p_bottom + 1.0}]
+set p_high [expr {[track_y [expr {$count - 1}]] + 0.55}]
+set p_low [expr {[track_y [expr {$logic_tracks - 1}]] + 0.55}]
+set vin_rail [list [expr {$p_high + 4.6}] [expr {$p_high + 5.6}]]
+set res_bottom [expr {$p_high + 1.0}]
 set res_y [expr {$res_bottom + $res_head}]
 draw_rows
-puts "vco: $count tracks"
+set p_bottom $p_high
+puts "vco: $count tracks, logic step at $step_x"
 
 # resistor segments and jumpers
 set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 50 guard 0 bar 0]
@@ -366,6 +397,7 @@ set p_left [lindex $centres 0]
 tap nsc nsd [expr {$p_left - 2.0}] $right {*}$vin_rail
 rect nwell [expr {$p_left - 2.4}] [expr {$p_bottom - 0.5}] [expr {$right + 0.4}] \
     [expr {[lindex $vin_rail 1] + 0.3}]
+rect nwell [expr {$step_x + 0.3}] [expr {$p_low - 0.5}] [expr {$right + 0.4}] $p_bottom
 
 # MIM capacitors above the VIN rail
 # XCKP and XCKN sit side by side in the same orientation, with XCC to their
@@ -416,7 +448,7 @@ foreach item $pins {
     lassign $item net layer x y
     lassign [dict get $tracks $net] track
     set ty [track_y $track]
-    set half [expr {$layer eq "m1" ? 0.13 : 0.1}]
+    set half [expr {$layer eq "m1" ? 0.16 : 0.1}]
     rect $layer [expr {$x - $half}] $ty [expr {$x + $half}] $y
     via [expr {$layer eq "m1" ? "via1" : "via2"}] $x $ty 0.16 0.13
     foreach other $wires {
