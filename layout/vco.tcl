@@ -272,12 +272,12 @@ set pb_x [expr {$res_x0 + $segments - 1}]
 # pins of the rows, drawn at their final heights once the channel is known
 proc draw_rows {} {
     global columns centres lower lower_centres pins res_x0 segments pb_x res_bottom
-    global leads vin_rail cap_half riser halves p_bottom p_high p_low step_x
+    global leads vin_rail cap_half riser halves p_bottom p_high heights
     set pins {}
     set index 0
     foreach {type spec} $columns {
         set x [lindex $centres $index]
-        set p_bottom [expr {$x - [lindex $halves $index] > $step_x ? $p_low : $p_high}]
+        set p_bottom [lindex $heights $index]
         incr index
         switch $type {
             p     {place p $spec $x}
@@ -345,31 +345,37 @@ proc track_y {track} {
 set cap_half {GP 5.6 GN 5.6 CC 3.1}
 set dry 1
 set p_high 20.0
-set p_low 20.0
-set step_x 1e9
+set heights [lrepeat [llength $centres] $p_high]
 set vin_rail {24.6 25.6}
 set res_bottom 21.0
 draw_rows
 lassign [pack] count tracks
 
-# logic step
-# Right of step_x only the lowest logic_tracks tracks are used, so the pMOS
-# row steps down there. The drops of the fast nets are then shorter.
-set logic_tracks 6
-set step_x 0.0
-dict for {net span} $tracks {
-    lassign $span track x0 x1
-    if {$track >= $logic_tracks} {set step_x [expr {max($step_x, $x1 + 0.3)}]}
-}
+# logic skyline
+# Right of the pair each pMOS column sits just over the highest track that
+# passes it, so the drops of the fast nets cross no empty channel.
 set dry 0
 set p_high [expr {[track_y [expr {$count - 1}]] + 0.55}]
-set p_low [expr {[track_y [expr {$logic_tracks - 1}]] + 0.55}]
+set heights {}
+set index 0
+foreach {type spec} $columns {
+    set x [lindex $centres $index]
+    set half [expr {[lindex $halves $index] + 0.3}]
+    set top 0
+    dict for {net span} $tracks {
+        lassign $span track x0 x1
+        if {$x1 > $x - $half && $x0 < $x + $half} {set top [expr {max($top, $track)}]}
+    }
+    if {$x < [dict get $leads CC]} {set top [expr {$count - 1}]}
+    lappend heights [expr {[track_y $top] + 0.55}]
+    incr index
+}
 set vin_rail [list [expr {$p_high + 4.6}] [expr {$p_high + 5.6}]]
 set res_bottom [expr {$p_high + 1.0}]
 set res_y [expr {$res_bottom + $res_head}]
 draw_rows
 set p_bottom $p_high
-puts "vco: $count tracks, logic step at $step_x"
+puts "vco: $count tracks"
 
 # resistor segments and jumpers
 set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 50 guard 0 bar 0]
@@ -397,7 +403,11 @@ set p_left [lindex $centres 0]
 tap nsc nsd [expr {$p_left - 2.0}] $right {*}$vin_rail
 rect nwell [expr {$p_left - 2.4}] [expr {$p_bottom - 0.5}] [expr {$right + 0.4}] \
     [expr {[lindex $vin_rail 1] + 0.3}]
-rect nwell [expr {$step_x + 0.3}] [expr {$p_low - 0.5}] [expr {$right + 0.4}] $p_bottom
+foreach x $centres half $halves height $heights {
+    if {$height < $p_high} {
+        rect nwell [expr {$x - $half - 0.31}] [expr {$height - 0.5}] [expr {$x + $half + 0.31}] $p_bottom
+    }
+}
 
 # MIM capacitors above the VIN rail
 # XCKP and XCKN sit side by side in the same orientation, with XCC to their
