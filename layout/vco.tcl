@@ -23,7 +23,8 @@ set riser 0.5
 # p and n are one device (name, finger width, length, fingers, and the nets of
 # drain, gate and source; stripes alternate drain and source from the left),
 # inv is a stacked pair of them, tg a stacked transmission gate (the nets of
-# its two sides, then the nMOS and pMOS gates) and lead keeps a slot for a
+# its two sides, then the nMOS and pMOS gates), pn a pMOS over an nMOS with
+# their own gates and their left stripes in line, and lead keeps a slot for a
 # capacitor lead.
 set columns {
     p    {XP0     2   0.5  1 {PB PB VIN}}
@@ -48,10 +49,8 @@ set columns {
     tg   {XRSN    GN VR SW SWB}
     lead CC
     n    {XNRST   0.5 0.13 1 {CC RST VSS}}
-    p    {XPD     0.4 0.5  1 {A VG CC}}
-    n    {XNPRE   1   0.13 1 {A RST VSS}}
-    n    {XNHOLD  0.3 0.13 1 {A SW VSS}}
-    p    {XPFB    0.3 0.5  1 {A B VIN}}
+    pn   {{XPD    0.4 0.5  1 {A VG CC}} {XNHOLD 0.3 0.13 1 {A SW VSS}}}
+    pn   {{XPFB   0.3 0.5  1 {A B VIN}} {XNPRE  1   0.13 1 {A RST VSS}}}
     inv  {XB      B A}
     n    {XNKS    0.3 0.13 1 {K B VSS}}
     inv  {XC      C B}
@@ -237,18 +236,25 @@ foreach {type spec} $columns {
         lead  {set half 0.2}
         inv   {set half [half_width 0.13 1]}
         tg    {set half [expr {[half_width 0.13 1] + $riser - 0.25}]}
+        pn    {
+            set half 0
+            foreach device $spec {
+                lassign $device name w l nf
+                set half [expr {max($half, [half_width $l $nf] + $riser - 0.25)}]
+            }
+        }
         default {lassign $spec name w l nf; set half [half_width $l $nf]}
     }
     lappend centres [expr {$x + $half}]
     lappend halves $half
-    if {[lindex $spec 0] eq "XPD"} {set lower_right [expr {$x + 0.15}]}
+    if {[lindex $spec 0 0] eq "XPD"} {set lower_right [expr {$x + $half - 0.44}]}
     set x [expr {$x + 2 * $half + $gap}]
 }
 set right [expr {$x - $gap}]
 
 # The lower row ends with XNK's drain under XPD's, so A rises where it drops.
 # XNREP moves left by lower_space so that its VR riser clears XP1's NB drop.
-set lower_space 2.0
+set lower_space 1.0
 set lower_x $lower_right
 set lower_centres {}
 foreach spec [lreverse $lower] {
@@ -293,6 +299,14 @@ proc draw_rows {} {
                 place p [list ${name}_P $pw 0.13 1 [list $out $in VIN]] $x
                 place n [list ${name}_N $nw 0.13 1 [list $out $in VSS]] $x
             }
+            pn    {
+                lassign $spec upper lower_device
+                lassign $upper name w l_p nf_p
+                lassign $lower_device name w l_n nf_n
+                set shift [expr {($nf_n * ($l_n + 0.38) - $nf_p * ($l_p + 0.38)) / 2.0}]
+                place p [concat $upper $riser] $x
+                place n [concat $lower_device -$riser] [expr {$x + $shift}]
+            }
             tg    {
                 lassign $spec name a b gate_n gate_p
                 place p [list ${name}_P 0.6 0.13 1 [list $a $gate_p $b] $riser] $x
@@ -307,9 +321,13 @@ proc draw_rows {} {
     pin PB m3 $pb_x $res_bottom
 }
 
-# Left-edge packing: nets that do not overlap share a track.
+# Left-edge packing: nets that do not overlap share a track. The isolated
+# nets keep the tracks on either side empty along their span, which cuts
+# their coupling to the neighbours by more than half.
+set isolated {}
+set first {}
 proc pack {} {
-    global pins
+    global pins isolated first
     set spans [dict create]
     foreach item $pins {
         lassign $item net layer x
@@ -322,18 +340,36 @@ proc pack {} {
     }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] \
         {list $net [lindex [dict get $spans $net] 0]}]]
+    set order [concat [lmap net $first {list $net}] \
+        [lmap item $order {expr {[lindex $item 0] in $first ? [continue] : $item}}]]
     set ends {}
     set tracks [dict create]
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] x0 x1
         set x1 [expr {max($x1, $x0 + 1.0)}]
+        set near [expr {$net in $isolated}]
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.3 > $x0} {incr track}
-        if {$track == [llength $ends]} {lappend ends $x1} {lset ends $track $x1}
+        while {![free $ends $track $x0 $near]} {incr track}
+        while {[llength $ends] < $track + 2} {lappend ends -1e9}
+        lset ends $track $x1
+        if {$near} {
+            foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+                if {$side >= 0} {lset ends $side [expr {max([lindex $ends $side], $x1)}]}
+            }
+        }
         dict set tracks $net [list $track $x0 $x1]
     }
+    while {[lindex $ends end] < -1e8} {set ends [lrange $ends 0 end-1]}
     return [list [llength $ends] $tracks]
+}
+
+proc free {ends track x0 near} {
+    set sides [expr {$near ? [list [expr {$track - 1}] $track [expr {$track + 1}]] : $track}]
+    foreach side $sides {
+        if {$side >= 0 && $side < [llength $ends] && [lindex $ends $side] + 0.3 > $x0} {return 0}
+    }
+    return 1
 }
 
 proc track_y {track} {
