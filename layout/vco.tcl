@@ -253,9 +253,8 @@ foreach {type spec} $columns {
 set right [expr {$x - $gap}]
 
 # The lower row ends with XNK's drain under XPD's, so A rises where it drops.
-# XNREP and the devices left of it move left by lower_space, the first gap
-# at which none of their risers meets a drop of the pMOS row.
-set lower_space 6
+# XNREP moves left by lower_space so that its VR riser clears XP1's NB drop.
+set lower_space 1.0
 set lower_x $lower_right
 set lower_centres {}
 foreach spec [lreverse $lower] {
@@ -324,11 +323,9 @@ proc draw_rows {} {
 
 # Left-edge packing: nets that do not overlap share a track. The isolated
 # nets keep the tracks on either side empty along their span, which cuts
-# their coupling to the neighbours by more than half. A is packed first, on
-# the lowest track, because the detector charges it from a few microamps and
-# every femtofarad there costs about a tenth of the top rate.
-set isolated {A B GN GP}
-set first {A}
+# their coupling to the neighbours by more than half.
+set isolated {}
+set first {}
 proc pack {} {
     global pins isolated first
     set spans [dict create]
