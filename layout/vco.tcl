@@ -4,8 +4,10 @@
 # gate contact facing the channel. The long bias nMOS sit in a second row under
 # the VSS rail and reach the channel on Metal3. Gates drop on Metal1, sources
 # and drains on Metal3, and the channel tracks are Metal2. An inverter stacks
-# its pMOS over its nMOS, so its input and output run straight through. Every
-# other column holds one device only, so no two drops ever meet. Sizes are in um.
+# its pMOS over its nMOS, so its input and output run straight through, and
+# the logic's transmission gates and the detector stack the same way. Right of
+# the pair each pMOS column comes down to the highest track that passes it,
+# so the fast nets' drops stay short. Sizes are in um.
 
 set pitch 0.6
 set gap 0.6
@@ -13,10 +15,9 @@ set n2_top 0.0
 set vss_rail {0.8 1.8}
 set n_top 3.4
 
-# A stacked transmission gate has two gate nets in one column, so its gate
-# drops step this far to either side of the centre, and its column is wider
-# by riser less 0.25 on each side. The drops then pass each other and clear
-# the other gate's contact by the Metal1 space.
+# A stacked column with two gate nets steps its gate drops this far to either
+# side of the centre and is wider by riser less 0.25 on each side. The drops
+# then pass each other and clear the other gate's contact by the Metal1 space.
 set riser 0.5
 
 # columns, left to right
@@ -321,13 +322,9 @@ proc draw_rows {} {
     pin PB m3 $pb_x $res_bottom
 }
 
-# Left-edge packing: nets that do not overlap share a track. The isolated
-# nets keep the tracks on either side empty along their span, which cuts
-# their coupling to the neighbours by more than half.
-set isolated {}
-set first {}
+# Left-edge packing: nets that do not overlap share a track.
 proc pack {} {
-    global pins isolated first
+    global pins
     set spans [dict create]
     foreach item $pins {
         lassign $item net layer x
@@ -340,36 +337,18 @@ proc pack {} {
     }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] \
         {list $net [lindex [dict get $spans $net] 0]}]]
-    set order [concat [lmap net $first {list $net}] \
-        [lmap item $order {expr {[lindex $item 0] in $first ? [continue] : $item}}]]
     set ends {}
     set tracks [dict create]
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] x0 x1
         set x1 [expr {max($x1, $x0 + 1.0)}]
-        set near [expr {$net in $isolated}]
         set track 0
-        while {![free $ends $track $x0 $near]} {incr track}
-        while {[llength $ends] < $track + 2} {lappend ends -1e9}
-        lset ends $track $x1
-        if {$near} {
-            foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
-                if {$side >= 0} {lset ends $side [expr {max([lindex $ends $side], $x1)}]}
-            }
-        }
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.3 > $x0} {incr track}
+        if {$track == [llength $ends]} {lappend ends $x1} {lset ends $track $x1}
         dict set tracks $net [list $track $x0 $x1]
     }
-    while {[lindex $ends end] < -1e8} {set ends [lrange $ends 0 end-1]}
     return [list [llength $ends] $tracks]
-}
-
-proc free {ends track x0 near} {
-    set sides [expr {$near ? [list [expr {$track - 1}] $track [expr {$track + 1}]] : $track}]
-    foreach side $sides {
-        if {$side >= 0 && $side < [llength $ends] && [lindex $ends $side] + 0.3 > $x0} {return 0}
-    }
-    return 1
 }
 
 proc track_y {track} {
