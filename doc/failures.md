@@ -165,24 +165,62 @@ nMOS sit in a row under the VSS rail, and nets that do not overlap share a
 track. The channel is 10 tracks deep, the logic nets carry 4 to 9 fF and the
 whole wiring is 380 fF (592 fF before).
 
-**Still half the schematic's top rate.** The cell testbench steps the coupling
-inputs through 10 kohm for each error sign and takes the lesser top rate. Its
-row asks for 0.85 of the schematic's worst corner, so the drawn VCO fails it.
+**Still well under the schematic's top rate.** The cell testbench steps the
+coupling inputs through 10 kohm for each error sign and takes the lesser top
+rate. Its row asks for 140 MHz, about 0.85 of the schematic's worst corner.
+The rest lasts 3 us, so two rising edges fit at every corner of the extracted
+netlist.
+
+Since the first cut the flip-flop's transmission gates and the reset
+switches are drawn as stacked columns (pMOS over nMOS, with the two gate
+drops 0.5 um either side of the centre), and XPD, XNHOLD, XPFB and XNPRE
+share two such columns, so A spans three columns. The reset switches sit
+between the pair and the CC lead instead of between XE and the flip-flop.
+Right of the pair each pMOS column comes down to the highest track that
+passes it, which shortens the drops of the logic nets by 2 to 4 um. RST fell
+from 12.3 to 9.1 fF, CKB from 8.3 to 6.5 fF, QB from 8.5 to 6.1 fF, GN from
+18.4 to 16.9 fF and A from 5.5 to 4.7 fF. The whole wiring is 357 fF
+(380 fF before). The top rate and the resting rate both stay under their
+marks (0.85 and 0.8 of the schematic) at every corner.
 
 | corner | f0 schematic | f0 extracted | fmax schematic | fmax extracted |
 |---|---|---|---|---|
-| tt | 1.19 MHz | 0.85 MHz | 190 MHz | 94 MHz |
-| slow | 0.91 MHz | 0.90 MHz (one period after the window) | 176 MHz | 91 MHz |
-| fast | 1.62 MHz | 1.18 MHz | 165 MHz | 83 MHz |
+| tt | 1.19 MHz | 0.76 MHz | 190 MHz | 112 MHz |
+| slow | 0.91 MHz | 0.58 MHz | 176 MHz | 106 MHz |
+| fast | 1.62 MHz | 1.05 MHz | 165 MHz | 97 MHz |
 
-At tt the extracted netlist reaches 256 MHz with no wiring capacitance and
-126 MHz with the wiring of the analog nets (CC, GP, GN, SP, SN, VR, S, K)
-removed, so the logic nets still cost about half of the rate. The detector
-and flip-flop run at twice the CLK rate, where a minimum inverter loads its
-driver with about 1 fF, so every femtofarad of track counts. QB, RST and CKB
-run side by side along the whole flip-flop and are the largest of them. The
-next step is to fold the flip-flop so that its feedback net stays local. A
-0.3 um column gap with the reset switches beside the limiter was tried, but
-XNK's K riser then met a switch stripe in every order tried, and the same gap
-with the switches back in the logic region gave 87 MHz at tt, which is not
-understood yet.
+**The detector node A sets both rates.** At the top rate a raw cycle took
+4.6 ns on the tt netlist (109 MHz, before the detector was stacked) against
+2.5 ns in the schematic. From the end of the reset pulse to A crossing half
+the supply took 3.6 ns against 2.3 ns, and the pulse itself 0.95 ns against
+0.49 ns. Near the threshold XPD steers only a few microamps into A, so A's
+wiring weighs far more than its size. Removing capacitors from that netlist
+gave these rates:
+
+| capacitors removed | f0 | fmax |
+|---|---|---|
+| none | 0.75 MHz | 109 MHz |
+| A's, 5.1 fF | 0.98 MHz | 161 MHz |
+| GN's and GP's, 29 fF | 0.78 MHz | 118 MHz |
+| CC's, 14 fF | 0.78 MHz | 112 MHz |
+| K's, VG's, VR's and NB's, 56 fF | 0.77 MHz | 111 MHz |
+
+In a variant with A at 4.0 fF (below), A's part to the rails (2.2 fF) was
+still worth 12 MHz and its coupling to RST, B, CC and SW (1.8 fF) 16 MHz.
+Most of what is left belongs to the stripes and drops of the devices on A,
+XNK's riser from the lower row included, so the drawing alone will not
+reach 140 MHz.
+
+**Changes that did not help.** Doubling XB's nMOS to lower its trip point
+cost 1 MHz at tt, because its gate adds to A, so cells/vco.sp is unchanged.
+Keeping empty tracks beside RST, or beside CC and RST, lowered the top rate
+by 2 to 3 MHz although both nets lost 1.5 to 2.5 fF. We have not explained
+that yet. A faster RST edge may empty Cc further during the pulse. Keeping
+empty tracks beside A, B, GN and GP and packing A first took A to 4.0 fF and
+GN to 13.3 fF but gave 110 MHz against 112 MHz, while the channel grew from
+9 to 15 tracks and CC gained 1.2 fF.
+
+The next step is in the circuit at A, for example a smaller XNPRE or a
+first inverter with a smaller gate and a lower trip point. Such a change
+moves the VCO's law, so it has to be checked on the law testbench at every
+corner.
