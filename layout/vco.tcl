@@ -6,7 +6,7 @@
 # and drains on Metal3, and the channel tracks are Metal2. An inverter stacks
 # its pMOS over its nMOS, so its input and output run straight through, and
 # the logic's transmission gates and the detector stack the same way. Right of
-# the pair each pMOS column comes down to the highest track that passes it,
+# the CC lead each pMOS column comes down to the highest track that passes it,
 # so the fast nets' drops stay short. Sizes are in um.
 
 set pitch 0.6
@@ -279,7 +279,7 @@ set pb_x [expr {$res_x0 + $segments - 1}]
 # pins of the rows, drawn at their final heights once the channel is known
 proc draw_rows {} {
     global columns centres lower lower_centres pins res_x0 segments pb_x res_bottom
-    global leads vin_rail cap_half riser halves p_bottom p_high heights
+    global leads vin_rail cap_half riser p_bottom heights
     set pins {}
     set index 0
     foreach {type spec} $columns {
@@ -367,7 +367,7 @@ draw_rows
 lassign [pack] count tracks
 
 # logic skyline
-# Right of the pair each pMOS column sits just over the highest track that
+# Right of the CC lead each pMOS column sits just over the highest track that
 # passes it, so the drops of the fast nets cross no empty channel.
 set dry 0
 set p_high [expr {[track_y [expr {$count - 1}]] + 0.55}]
@@ -473,6 +473,8 @@ foreach item $pins {
     lassign $item net layer x y
     lassign [dict get $tracks $net] track
     set ty [track_y $track]
+    # Metal1 drops are as wide as their via's Metal1, so no notch is left
+    # where a stacked gate's jog meets a track just above it.
     set half [expr {$layer eq "m1" ? 0.16 : 0.1}]
     rect $layer [expr {$x - $half}] $ty [expr {$x + $half}] $y
     via [expr {$layer eq "m1" ? "via1" : "via2"}] $x $ty 0.16 0.13
