@@ -176,7 +176,7 @@ switches are drawn as stacked columns (pMOS over nMOS, with the two gate
 drops 0.5 um either side of the centre), and XPD, XNHOLD, XPFB and XNPRE
 share two such columns, so A spans three columns. The reset switches sit
 between the pair and the CC lead instead of between XE and the flip-flop.
-Right of the pair each pMOS column comes down to the highest track that
+Right of the CC lead each pMOS column comes down to the highest track that
 passes it, which shortens the drops of the logic nets by 2 to 4 um. RST fell
 from 12.3 to 9.1 fF, CKB from 8.3 to 6.5 fF, QB from 8.5 to 6.1 fF, GN from
 18.4 to 16.9 fF and A from 5.5 to 4.7 fF. The whole wiring is 357 fF
