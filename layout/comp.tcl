@@ -134,10 +134,18 @@ proc tap {kind x1 x2 y net} {
     pin upper $net [expr {$x1 + 0.5}] [expr {$y + 0.5}] 1
 }
 
-# Metal3 track over the given x, at least 1 um long for the minimum area
+# Metal3 track over the given x, at least 1 um long for the minimum area,
+# stretched away from the centre
 proc track {xs y} {
-    set xl [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, [tcl::mathfunc::max {*}$xs] - 1.0)}]
-    set xr [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$low > 0} {
+        set xl [expr {$low - 0.2}]
+        set xr [expr {max($high + 0.2, $low + 1.0)}]
+    } else {
+        set xl [expr {min($low - 0.2, $high - 1.0)}]
+        set xr [expr {$high + 0.2}]
+    }
     rect metal3 $xl [expr {$y - 0.1}] $xr [expr {$y + 0.1}]
     return $xl
 }
@@ -157,11 +165,10 @@ proc channel {channel slots first direction} {
     set slot {}
     set index 0
     foreach net $slots {
-        dict set slot $net [expr {$first + $direction * 0.6 * $index}]
+        set y [expr {$first + $direction * 0.6 * $index}]
+        dict set slot $net $y
         incr index
-    }
-    foreach net [lsort -unique $slots] {
-        set y [dict get $slot $net]
+        if {$net eq ""} continue
         set left {}
         set right {}
         foreach p $pins {
@@ -174,12 +181,16 @@ proc channel {channel slots first direction} {
                 lappend right $x
             }
         }
-        dict set segments $net [list $left $right]
+        if {[mate $net] eq $net} {
+            if {[llength $left]} { dict set ::labels $net [list [track $left $y] $y] }
+        } else {
+            dict set segments $net [list $left $right]
+        }
     }
     set done {}
     foreach net $slots {
         set other [mate $net]
-        if {$other eq $net || $net in $done} continue
+        if {$net eq "" || $other eq $net || $net in $done} continue
         lappend done $net $other
         set ya [dict get $slot $net]
         set yb [dict get $slot $other]
@@ -209,12 +220,6 @@ proc channel {channel slots first direction} {
             if {$name ne ""} { dict set ::labels $name [list $xl $y] }
         }
     }
-    foreach net [lsort -unique $slots] {
-        if {[mate $net] ne $net} continue
-        set y [dict get $slot $net]
-        set xs [lindex [dict get $segments $net] 0]
-        if {[llength $xs]} { dict set ::labels $net [list [track $xs $y] $y] }
-    }
 }
 
 drc off
@@ -224,10 +229,11 @@ load $cell
 # left half of the row, from the outer end to the centre
 # type width length drain gate source, and 1 where the right half has the
 # mirror image. The sign inverter and the first clock inverter have no
-# partner. The latch pMOS and nMOS meet at the well's edge, which keeps OUT1
-# short, and the input pair (ABBA between dummies) and every trim bit are
-# balanced within the half, so that both are common-centroid about x = 0.
-set pmos {
+# partner. The latch sits at the centre in a well of its own, so that OUT1
+# and OUT2 cross over in a few microns. The input pair (ABBA between
+# dummies) and every trim bit are balanced within the half, so that both
+# are common-centroid about x = 0.
+set logic {
     xsp 0.6 0.13 TRIMB3 TRIM3 VIN 0
     xuppb_0 2 0.13 UP S1 UPM 1
     xuppb_1 2 0.13 UP S1 UPM 1
@@ -237,30 +243,20 @@ set pmos {
     xqpa 2 0.13 QM S1 VIN 1
     xckp1 0.6 0.13 CLKB CLK VIN 1
     xckp2 2 0.13 STROBE CLKB VIN 1
-    xb1p 1 0.13 S1 OUT1 VIN 1
-    xro1 0.6 0.2 OUT1 STROBE VIN 1
-    xrx1 1 0.2 X1 STROBE VIN 1
-    xp1 2 0.13 OUT1 OUT2 VIN 1
 }
 set nmos {
-    xn1_0 3 0.25 OUT1 OUT2 X1 1
-    xn1_1 3 0.25 OUT1 OUT2 X1 1
-    xb1n 0.5 0.13 S1 OUT1 VSS 1
+    xsn 0.5 0.13 TRIMB3 TRIM3 VSS 0
+    xckn2 1 0.13 STROBE CLKB VSS 1
     xqna 2 0.13 Q S1 VSS 1
     xqnb 1 0.13 Q QB VSS 1
     xupna 1 0.13 UP QB VSS 1
     xupnb 1 0.13 UP S1 VSS 1
-    xckn2 1 0.13 STROBE CLKB VSS 1
+    xsg0 0.5 0.13 SG0 TRIM0 NREG 1
+    xsg1 0.9 0.13 SG1 TRIM1 NREG 1
+    xsg2 1.8 0.13 SG2 TRIM2 NREG 1
+    xsreg_0 2 0.13 NREG TRIM3 TAIL 1
+    xsreg_1 2 0.13 NREG TRIM3 TAIL 1
     xtail 1.5 0.13 TAIL STROBE VSS 1
-}
-set index 0
-foreach slot {D A B B A} {
-    switch $slot {
-        A {lappend nmos xin1_$index 2.5 0.5 X1 VREG TAIL 1}
-        B {lappend nmos xin2_$index 2.5 0.5 X2 VREF TAIL 1}
-        D {lappend nmos xpairdummy 2.5 0.5 VSS VSS VSS 1}
-    }
-    incr index
 }
 
 # The one- and two-unit bits can only sit a pitch apart across the centre.
@@ -274,17 +270,32 @@ foreach slot {D G2 R2 R2 G2 G1 R1 G0} {
     }
     incr index
 }
-lappend nmos xsg0 0.5 0.13 SG0 TRIM0 NREG 1 xsg1 0.9 0.13 SG1 TRIM1 NREG 1 xsg2 1.8 0.13 SG2 TRIM2 NREG 1
-lappend nmos xsreg_0 2 0.13 NREG TRIM3 TAIL 1 xsreg_1 2 0.13 NREG TRIM3 TAIL 1
-lappend nmos xsn 0.5 0.13 TRIMB3 TRIM3 VSS 0
+set index 0
+foreach slot {D A B B A} {
+    switch $slot {
+        A {lappend nmos xin1_$index 2.5 0.5 X1 VREG TAIL 1}
+        B {lappend nmos xin2_$index 2.5 0.5 X2 VREF TAIL 1}
+        D {lappend nmos xpairdummy 2.5 0.5 VSS VSS VSS 1}
+    }
+    incr index
+}
+lappend nmos xb1n 0.5 0.13 S1 OUT1 VSS 1 xn1_0 3 0.25 OUT1 OUT2 X1 1 xn1_1 3 0.25 OUT1 OUT2 X1 1
+set latch {
+    xp1 2 0.13 OUT1 OUT2 VIN 1
+    xro1 0.6 0.2 OUT1 STROBE VIN 1
+    xb1p 1 0.13 S1 OUT1 VIN 1
+    xrx1 1 0.2 X1 STROBE VIN 1
+}
 
-# Tracks of the latch and set-reset nodes have VSS on both sides. Nets that
-# the centre fingers use come first, so that their columns cross no pair.
-set uppernets {TRIM3 VSS TRIMB3 CLK CLKB STROBE VIN TRIM0 TRIM1 TRIM2 VSS VREG VSS VREF VSS OUT1 VSS OUT2 VSS S1 VSS S2 VSS Q VSS QB VSS}
-set lowernets {VSS CLKB TRIMB3 VSS TRIM3 STROBE VIN TAIL VSS X1 VSS X2 VSS OUT1 VSS OUT2 VSS S1 VSS S2 VSS Q VSS QB VSS QM QBM UP VSS UPDUMMY UPM DUM NREG NREF SG0 VSS SR0 SG1 VSS SR1 SG2 VSS SR2}
+# The latch nodes take the tracks nearest the row, and an empty track
+# separates every pair, because shields on both sides doubled their load.
+# Mirror symmetry keeps the loads of both sides equal.
+set uppernets {OUT1 {} OUT2 {} STROBE VREG {} VREF {} S1 {} S2 {} Q {} QB VSS VIN CLK CLKB TRIM0 TRIM1 TRIM2 TRIM3 {} TRIMB3}
+set lowernets {VSS X1 {} X2 {} OUT1 {} OUT2 {} TAIL STROBE VIN S1 {} S2 {} Q {} QB {} QM QBM UP {} UPDUMMY UPM DUM CLKB TRIMB3 {} TRIM3 NREG NREF SG0 {} SR0 SG1 {} SR1 SG2 {} SR2}
+set inner {OUT1 {} OUT2}
 set bridges {}
 foreach net [lsort -unique $uppernets] {
-    if {$net in $lowernets} {lappend bridges $net}
+    if {$net ne "" && $net in $lowernets && $net ni $inner} {lappend bridges $net}
 }
 
 # Fingers are 0.5 um apart at the diffusion, so that neighbouring source and
@@ -305,30 +316,40 @@ proc row {type devices xright} {
     }
     return [expr {$xright + 0.5}]
 }
-set nstart [row sg13_lv_nmos $nmos -1.6]
+set cstart [row sg13_lv_pmos $latch -1.6]
+set xinner [expr {$cstart - 1.7 - 0.8 * ([llength $inner] - 1)}]
+set nend [expr {$xinner - 2.1}]
+set nstart [row sg13_lv_nmos $nmos $nend]
 
 # The unpaired clock inverter takes the sign inverter's mirror place.
-finger sg13_lv_nmos xckn1 1.6 0.6 0.13 CLKB CLK VSS 0
+finger sg13_lv_nmos xckn1 [expr {-$nstart - [core sg13_lv_nmos 0.13]}] 0.6 0.13 CLKB CLK VSS 0
 
 set xbridge [expr {$nstart - 2.1 - 0.8 * ([llength $bridges] - 1)}]
 set pend [expr {$xbridge - 1.2}]
-set pstart [row sg13_lv_pmos $pmos [expr {$pend - 0.5}]]
+set pstart [row sg13_lv_pmos $logic [expr {$pend - 0.5}]]
 
 # wells and taps above the row
 set ytap [expr {$top + 1.2}]
 tap ntap [expr {$pstart - 1.5}] $pend $ytap VIN
 rect2 nwell [expr {$pstart - 1.8}] -0.2 [expr {$pend + 0.3}] [expr {$ytap + 1.3}]
-tap ptap [expr {$nstart - 1.0}] 0 $ytap VSS
+tap ptap [expr {$nstart - 1.0}] [expr {$nend + 1.0}] $ytap VSS
+tap ntap [expr {$cstart - 1.0}] 0 $ytap VIN
+rect2 nwell [expr {$cstart - 1.3}] -0.2 0 [expr {$ytap + 1.3}]
 
-# one Metal2 bridge between the well and the nMOS for each net that both
-# channels carry
+# one Metal2 bridge beside a well for each net that both channels carry,
+# the latch nodes beside the centre well
 set yupper [expr {$ytap + 2.0}]
-set x $xbridge
-foreach net $bridges {
-    rect2 metal2 [expr {$x - 0.1}] -1.0 [expr {$x + 0.1}] $yupper
-    pin upper $net $x $yupper 1
-    pin lower $net $x -1.0 1
-    set x [expr {$x + 0.8}]
+foreach {x nets} [list $xbridge $bridges $xinner $inner] {
+    foreach net $nets {
+        if {$net eq ""} {
+            set x [expr {$x + 0.8}]
+            continue
+        }
+        rect2 metal2 [expr {$x - 0.1}] -1.0 [expr {$x + 0.1}] $yupper
+        pin upper $net $x $yupper 1
+        pin lower $net $x -1.0 1
+        set x [expr {$x + 0.8}]
+    }
 }
 set labels {}
 channel upper $uppernets $yupper 1
