@@ -241,12 +241,9 @@ set logic {
     xuppa_1 2 0.13 UPM QB VIN 1
     xqpb 2 0.13 Q QB QM 1
     xqpa 2 0.13 QM S1 VIN 1
-    xckp1 0.6 0.13 CLKB CLK VIN 1
-    xckp2 2 0.13 STROBE CLKB VIN 1
 }
 set nmos {
     xsn 0.5 0.13 TRIMB3 TRIM3 VSS 0
-    xckn2 1 0.13 STROBE CLKB VSS 1
     xqna 2 0.13 Q S1 VSS 1
     xqnb 1 0.13 Q QB VSS 1
     xupna 1 0.13 UP QB VSS 1
@@ -256,7 +253,6 @@ set nmos {
     xsg2 1.8 0.13 SG2 TRIM2 NREG 1
     xsreg_0 2 0.13 NREG TRIM3 TAIL 1
     xsreg_1 2 0.13 NREG TRIM3 TAIL 1
-    xtail 1.5 0.13 TAIL STROBE VSS 1
 }
 
 # The one- and two-unit bits can only sit a pitch apart across the centre.
@@ -279,8 +275,12 @@ foreach slot {D A B B A} {
     }
     incr index
 }
-lappend nmos xb1n 0.5 0.13 S1 OUT1 VSS 1 xn1_0 3 0.25 OUT1 OUT2 X1 1 xn1_1 3 0.25 OUT1 OUT2 X1 1
+lappend nmos xtail 1.5 0.13 TAIL STROBE VSS 1 xb1n 0.5 0.13 S1 OUT1 VSS 1
+lappend nmos xn1_0 3 0.25 OUT1 OUT2 X1 1 xn1_1 3 0.25 OUT1 OUT2 X1 1
+lappend nmos xckn2 1 0.13 STROBE CLKB VSS 1 xckn1 0.3 0.13 CLKB CLK VSS 1
 set latch {
+    xckp1 0.6 0.13 CLKB CLK VIN 1
+    xckp2 2 0.13 STROBE CLKB VIN 1
     xp1 2 0.13 OUT1 OUT2 VIN 1
     xro1 0.6 0.2 OUT1 STROBE VIN 1
     xb1p 1 0.13 S1 OUT1 VIN 1
@@ -290,13 +290,10 @@ set latch {
 # The latch nodes take the tracks nearest the row, and an empty track
 # separates every pair, because shields on both sides doubled their load.
 # Mirror symmetry keeps the loads of both sides equal.
-set uppernets {OUT1 {} OUT2 {} STROBE VREG {} VREF {} S1 {} S2 {} Q {} QB VSS VIN CLK CLKB TRIM0 TRIM1 TRIM2 TRIM3 {} TRIMB3}
-set lowernets {VSS X1 {} X2 {} OUT1 {} OUT2 {} TAIL STROBE VIN S1 {} S2 {} Q {} QB {} QM QBM UP {} UPDUMMY UPM DUM CLKB TRIMB3 {} TRIM3 NREG NREF SG0 {} SR0 SG1 {} SR1 SG2 {} SR2}
-set inner {OUT1 {} OUT2}
-set bridges {}
-foreach net [lsort -unique $uppernets] {
-    if {$net ne "" && $net in $lowernets && $net ni $inner} {lappend bridges $net}
-}
+set uppernets {OUT1 {} OUT2 {} CLK CLKB STROBE VREG {} VREF {} S1 {} S2 {} Q {} QB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 {} TRIMB3}
+set lowernets {VSS X1 {} X2 {} OUT1 {} OUT2 {} CLKB STROBE TAIL VIN S1 {} S2 {} Q {} QB {} QM QBM UP {} UPDUMMY UPM DUM TRIMB3 {} TRIM3 NREG NREF SG0 {} SR0 SG1 {} SR1 SG2 {} SR2}
+set inner {OUT1 {} OUT2 {} STROBE CLKB}
+set bridges {S1 VIN S2 VSS Q TRIM3 QB TRIMB3}
 
 # Fingers are 0.5 um apart at the diffusion, so that neighbouring source and
 # drain columns clear each other by 0.8 um or more. The centre keeps 3.2 um
@@ -321,8 +318,8 @@ set xinner [expr {$cstart - 1.7 - 0.8 * ([llength $inner] - 1)}]
 set nend [expr {$xinner - 2.1}]
 set nstart [row sg13_lv_nmos $nmos $nend]
 
-# The unpaired clock inverter takes the sign inverter's mirror place.
-finger sg13_lv_nmos xckn1 [expr {-$nstart - [core sg13_lv_nmos 0.13]}] 0.6 0.13 CLKB CLK VSS 0
+# A dummy takes the sign inverter's mirror place.
+finger sg13_lv_nmos xsigndummy [expr {-$nstart - [core sg13_lv_nmos 0.13]}] 0.5 0.13 VSS VSS VSS 0
 
 set xbridge [expr {$nstart - 2.1 - 0.8 * ([llength $bridges] - 1)}]
 set pend [expr {$xbridge - 1.2}]
