@@ -228,11 +228,12 @@ load $cell
 
 # left half of the row, from the outer end to the centre
 # type width length drain gate source, and 1 where the right half has the
-# mirror image. The sign inverter and the first clock inverter have no
-# partner. The latch sits at the centre in a well of its own, so that OUT1
-# and OUT2 cross over in a few microns. The input pair (ABBA between
-# dummies) and every trim bit are balanced within the half, so that both
-# are common-centroid about x = 0.
+# mirror image. Only the sign inverter has no partner. The latch pMOS and
+# the clock buffers sit in a well at the centre, so that OUT1 and OUT2 cross
+# over in a few microns and STROBE stays short. XCKN1 is drawn as two 0.3 um
+# fingers, one on each half. The input pair (ABBA between dummies) and every
+# trim bit are balanced within the half, so that both are common-centroid
+# about x = 0.
 set logic {
     xsp 0.6 0.13 TRIMB3 TRIM3 VIN 0
     xuppb_0 2 0.13 UP S1 UPM 1
@@ -334,7 +335,7 @@ tap ntap [expr {$cstart - 1.0}] 0 $ytap VIN
 rect2 nwell [expr {$cstart - 1.3}] -0.2 0 [expr {$ytap + 1.3}]
 
 # one Metal2 bridge beside a well for each net that both channels carry,
-# the latch nodes beside the centre well
+# the latch and clock nodes beside the centre well
 set yupper [expr {$ytap + 2.0}]
 foreach {x nets} [list $xbridge $bridges $xinner $inner] {
     foreach net $nets {

@@ -151,15 +151,45 @@ XSG0 are 0.5 um wide.
 
 **Offset of about -25 mV on the extracted layout.** The first wired layout
 ran OUT1 next to OUT2, Q next to QB and S1 next to S2 over 70 um, with 27 fF
-between each pair, and no decision finished. The latch devices now meet at
-the well's edge with their bridges beside them, and VSS runs between the
-tracks of each pair. The extracted netlist still flips at -25.6, -23.9 and
--23.2 mV (tt, slow, fast), and the tdec and energy measurements find no
-decision. The two sides still differ by 2.6 fF on X (42.7 and 45.3 fF) and
-2.8 fF on OUT (25.7 and 28.5 fF), because the pins of each side spread
-differently along the row and their columns cross different numbers of
-tracks. The tracks of each pair must be made equal in length and in
-neighbours. Not fixed.
+between each pair, and no decision finished. Shields between the tracks
+did not cure it, because the pins of each side spread differently along the
+row and the two sides still differed by 2.6 fF on X and 2.8 fF on OUT.
+The layout is now drawn as two mirror images about x = 0. Every finger on
+the left is flipped onto the right with its partner nets, and a pair of
+nets whose pins lie on both halves swaps tracks at the centre line. The
+latch pMOS and the clock buffers sit in a well at the centre. X1 and X2 now
+extract at 24.21 and 24.18 fF, and OUT1 and OUT2 at 20.19 and 20.09 fF.
+With VSS on both sides of each pair track, OUT had extracted at 35.6 fF
+against 16.8 fF without, so an empty track separates the pairs instead.
+Fixed.
+
+**Decisions at 1 mV too slow on the extracted layout.** With the sides
+equal, the extracted comparator still misses comp_decision at tt and slow.
+
+| Corner | offset_mv | step_mv | range_mv | tdec_ns | e_fj |
+|---|---|---|---|---|---|
+| tt | 3.93 | 3.84 | 14.94 | none | 758 |
+| slow | 3.83 | 2.48 | 6.84 | none | none |
+| fast | 6.34 | 5.18 | 20.99 | 0.97 | 977 |
+
+The wiring is the cause, not the balance. The loser's OUT and X take most
+of the 2 ns precharge, so the next decision starts 10 to 20 mV apart on
+OUT and repeats the last one at 1 mV. We reran the slow bench at code 0000
+on the extracted netlist with the wiring capacitance scaled.
+
+| Wiring kept | offset_mv | tdec_ns |
+|---|---|---|
+| none | 0.16 | 0.83 |
+| a quarter of all | 2.81 | 1.11 |
+| only on X and OUT | 1.70 | none |
+| all but X and OUT | 2.99 | 1.69 |
+
+The clock and logic nets (STROBE 37 fF, CLKB 27 fF, S1 46 fF, Q 50 fF)
+cost as much as the latch nodes, because the row is about 120 um wide.
+Moving the set-reset latch and the UP gate into the centre well brought S1
+and Q to 30 fF but raised X to 29 fF, OUT to 27 fF and STROBE to 54 fF, so
+it was dropped. Not fixed. A floor plan of several short rows, or stronger
+resets and output buffers in the schematic, is needed.
 
 ## Power stage
 
