@@ -10,17 +10,17 @@ VREFSRC vrefsrc 0 {vref}
 RREF vrefsrc vref 1k
 CREF vref 0 10p
 
-* error steps of -5, 0 and +5 mV, each after a fresh auto-zero
-*   0 mV 1.2-3.2 us, -5 mV 3.5-5.5 us, +5 mV 5.8-7.8 us
-VREGSRC vregsrc 0 pwl(0 {vref} 3.35u {vref} 3.36u {vref-0.005} 5.5u {vref-0.005} 5.51u {vref}
-+ 5.65u {vref} 5.66u {vref+0.005} 7.8u {vref+0.005})
+* error steps of 0, -5 and +5 mV, each after a fresh auto-zero
+*   0 mV 0.5-3.9 us, -5 mV 4.1-7.5 us, +5 mV 7.7-11.1 us
+VREGSRC vregsrc 0 pwl(0 {vref} 4.05u {vref} 4.051u {vref-0.005} 7.5u {vref-0.005} 7.501u {vref}
++ 7.6u {vref} 7.601u {vref+0.005} 11.1u {vref+0.005})
 RREG vregsrc vreg 1
 
 * digital inputs
-VRSTB rstbsrc 0 pwl(0 0 1u 0 1.0001u {vdd})
+VRSTB rstbsrc 0 pwl(0 0 0.4u 0 0.4001u {vdd})
 RRSTB rstbsrc rstb 50
-VAZ azsrc 0 pwl(0 0 3.25u 0 3.2501u {vdd} 3.3u {vdd} 3.3001u 0
-+ 5.55u 0 5.5501u {vdd} 5.6u {vdd} 5.6001u 0)
+VAZ azsrc 0 pwl(0 0 3.92u 0 3.9201u {vdd} 3.97u {vdd} 3.9701u 0
++ 7.52u 0 7.5201u {vdd} 7.57u {vdd} 7.5701u 0)
 RAZ azsrc az 50
 VLOW low 0 0
 RPARKP low parkp 50
@@ -33,33 +33,34 @@ XVCO vin 0 vap van sw parkp parkn clkext clksel clk vco
 CCLK clk 0 30f
 
 .control
-* The maximum step is 0.1 ns. From 0.2 ns up, the transient stops with
-* "timestep too small" at a firing of the VCO.
+* The VCO rests near 1 MHz here, so a 0.2 ns maximum step holds, where the
+* benches that drive it to its top rate need 0.1 ns or less.
 save v(clk) v(vin)
-tran 0.1n 7.8u 0 0.1n
+tran 0.2n 11.1u 0 0.2n
 let half = v(vin)[0]/2
 
-* two periods in each step
+* One period in each step. The VCO restarts from its reset state after each
+* auto-zero, and the first two rising edges span exactly one period.
 let t_z1 = -1
-let t_z3 = -1
+let t_z2 = -1
 let t_n1 = -1
-let t_n3 = -1
+let t_n2 = -1
 let t_p1 = -1
-let t_p3 = -1
-meas tran t_z1 when v(clk)=half rise=1 from=1.2u
-meas tran t_z3 when v(clk)=half rise=3 from=1.2u
-meas tran t_n1 when v(clk)=half rise=1 from=3.5u
-meas tran t_n3 when v(clk)=half rise=3 from=3.5u
-meas tran t_p1 when v(clk)=half rise=1 from=5.8u
-meas tran t_p3 when v(clk)=half rise=3 from=5.8u
+let t_p2 = -1
+meas tran t_z1 when v(clk)=half rise=1 from=0.5u
+meas tran t_z2 when v(clk)=half rise=2 from=0.5u
+meas tran t_n1 when v(clk)=half rise=1 from=4.1u
+meas tran t_n2 when v(clk)=half rise=2 from=4.1u
+meas tran t_p1 when v(clk)=half rise=1 from=7.7u
+meas tran t_p2 when v(clk)=half rise=2 from=7.7u
 
 * The rate is P exp(b e) + N exp(-b e), the sum of the two pair currents.
 * Three equally spaced steps give P, N and b, and the minimum sits at
 * e = ln(N/P)/(2b).
-if t_z1 > 0 and t_z3 > t_z1 and t_z3 < 3.2u and t_n1 > 0 and t_n3 > t_n1 and t_n3 < 5.5u and t_p1 > 0 and t_p3 > t_p1 and t_p3 < 7.8u
-  let f_zero = 1/(t_z3 - t_z1)
-  let f_neg = 1/(t_n3 - t_n1)
-  let f_pos = 1/(t_p3 - t_p1)
+if t_z1 > 0 and t_z2 > t_z1 and t_z2 < 3.9u and t_n1 > 0 and t_n2 > t_n1 and t_n2 < 7.5u and t_p1 > 0 and t_p2 > t_p1 and t_p2 < 11.1u
+  let f_zero = 1/(t_z2 - t_z1)
+  let f_neg = 1/(t_n2 - t_n1)
+  let f_pos = 1/(t_p2 - t_p1)
   let s = (f_pos + f_neg)/f_zero
   if s > 2
     let u = (s + sqrt(s*s - 4))/2
