@@ -2,7 +2,12 @@ Design review findings
 ======================
 
 The plan went through one review before any design work, and a second reading
-of the plan and specification added four cases (R2-1 to R2-4). Each finding
+of the plan and specification added four cases (R2-1 to R2-4). The first
+landing was then read with its waveforms at every corner (R3-1 to R3-7), and
+the changed plan of the second cut, with its new loop timing, gain plan,
+stage 2 sink and a unit-current servo, was read once more by a reviewer who
+had no part in it, with only the specification and the changed plan
+(R3-A to R3-E). Each finding
 below has the case that fails, its severity, what the design does about it and
 the test or run that covers it. Where the covering test does not exist yet,
 the table says so, and the item is on the pending list (signoff/pending).
@@ -149,12 +154,14 @@ the table says so, and the item is on the pending list (signoff/pending).
        collapsing diode, and the VCO stopped for the whole 118 to 174 ns SW
        pulse.
      - high
-     - Stage 2 gets a constant sink beside its diode and more current, stage 1
-       a larger tail, and SW is shortened to what the reset loop needs at
-       slow.
+     - Stage 2 gets a constant sink beside its diode and about 4 uA, stage 1
+       a tail of about 5 uA, and SW is cut to 55 to 95 ns, twice the reset
+       loop's settling to 1 % at slow. The undershoot side now reaches 147 to
+       181 MHz within about 50 to 85 ns.
      - vco bench prints the top rate and the time to reach it on each side;
-       vco_undershoot_slew row; the loop bench ramps at the rising edge of SW
-       (ramp_on_sw row) and the droop row.
+       vco_undershoot_slew row; droop and droop_margin rows in the loop bench
+       (ramp at a fixed time); ramp_on_sw and droop_on_sw rows in the loopsw
+       bench of the extra runs (ramp at the rising edge of SW).
    * - R3-3
      - Waking from code 0 at zero load to 5 mA drooped 784 mV at tt.
      - high
@@ -172,9 +179,14 @@ the table says so, and the item is on the pending list (signoff/pending).
      - The trim step fell to 2.4 mV at slow, so the range of +-17 mV was short
        of four sigma of the offset.
      - medium
-     - A trim whose step does not shrink at slow.
-     - comp bench prints the range at every corner; comp_trim_range and
-       comp_offset_sigma rows.
+     - Mirrored trim units beside both input devices behind bit and sign
+       switches raise the step at slow to 0.75 of tt (from 0.56), but the
+       offset sigma rose to 8 to 9 mV with the rising-edge latch, so the range
+       still misses four sigma at slow and tt. Not fixed; a step set by a
+       resistor divider is the next attempt.
+     - comp bench prints the range at every corner; comp_offset_sigma,
+       comp_trim_step and comp_trim_range rows (two of them on the pending
+       list).
    * - R3-6
      - The supply, reference, reset and trim harness was repeated in two
        benches.
