@@ -1,0 +1,59 @@
+# Results of the runs outside CI
+
+Some whole-regulator runs take longer than CI's budget allows, so they run in
+`make extra` (runs/extra.toml) and their figures are kept here. Every figure
+below comes from signoff run or signoff sim on that configuration, with the
+preamplifier's leaves extracted and the VCO, comparator and power stage as
+schematics. The rows are the project's, except vco_min_sigma, which is the
+specification's row that CI cannot afford (see the pending list).
+
+## Load ramp at an auto-zero pulse (loopsw)
+
+The loop bench in CI starts its 5 to 10 mA ramp at 5 us, at whatever phase the
+auto-zero pulses have. The loopsw bench waits instead for the rising edge of
+SW, where the VCO rests for the pulse and the droop should be worst.
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| ramp starts on SW (ramp_on_sw) | 1 | 1 | 1 | FAST_SW |
+| droop (droop_mv) | at most 150 mV | 55.2 | 46.0 | FAST_DROOP |
+| overshoot (overshoot_mv) | | 57.6 | 57.5 | FAST_OVER |
+| settling (settle_us) | | 0.64 | 1.01 | FAST_SETTLE |
+| peak clock (fclk_peak_mhz) | | 170 | 179 | FAST_PEAK |
+
+At tt and slow the droop at the pulse is close to the droop at a free phase
+in the CI loop bench, because the pulse is now 55 to 95 ns and the undershoot
+side reaches its top rate within about 50 to 85 ns. At fast the 5 mA limit
+cycle runs 0011 and gives no five successive inversions, so the first pulse
+after 5 us is the one 127 clocks after the last.
+
+## Steady 1 mA (loop1ma)
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| mean VREG - VREF (err1_mv) | within +-10 mV | -2.99 | -0.27 | 7.60 |
+| ripple (ripple1_mv) | at most 60 mV at tt and slow | 219 | 19.4 | 265 (printed) |
+| mean clock (fclk1_mhz) | | 104 | 2.17 | 116 |
+
+The mean error holds at every corner, and at slow the cycle rests at 2 MHz
+with 19 mV of ripple. At tt and fast the cycle races at about 100 MHz with
+more than 200 mV peak to peak, where the discrete-time sketch in
+doc/sizing.md expected a slow cycle at tt and a racing one only at fast. The
+sketch leaves out the preamplifier's poles and the auto-zero pulses, and the
+difference is not explained yet (pending list, light_load).
+
+## Wake from zero load (iq bench)
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| input current at rest (iq_ua) | at most 40 uA at tt | 25.9 | 37.5 | 48.0 |
+| VREG above VREF at code 0 (err_rest_mv) | | 31.4 | 50.6 | 67.8 |
+| droop on the 0 to 5 mA ramp (wake_droop_mv) | at most 180 mV | 246 | 316 | 163 |
+
+## VCO minimum under mismatch (vcomin)
+
+VMIN_TEXT
+
+The whole `signoff run runs/extra.toml` without the vcomin samples took 171
+CPU-minutes and ended SIGNOFF FAIL on ramp_on_sw at fast, ripple_1ma at tt
+and wake_droop at tt and slow.
