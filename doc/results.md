@@ -38,9 +38,12 @@ after 5 us is the one 127 clocks after the last.
 The mean error holds at every corner, and at slow the cycle rests at 2 MHz
 with 19 mV of ripple. At tt and fast the cycle races at about 100 MHz with
 more than 200 mV peak to peak, where the discrete-time sketch in
-doc/sizing.md expected a slow cycle at tt and a racing one only at fast. The
-sketch leaves out the preamplifier's poles and the auto-zero pulses, and the
-difference is not explained yet (pending list, light_load).
+doc/sizing.md expected a slow cycle at tt and a racing one only at fast. At tt
+the waveform is a relaxation cycle of about 0.35 us, in which the code slews
+at the top rate on both sides. The sketch starts at VREF and leaves out the
+preamplifier's poles and the auto-zero pulses, so the large cycle may be a
+second stable mode that the start-up transient enters; that is not shown yet
+(pending list, light_load).
 
 ## Wake from zero load (iq bench)
 
