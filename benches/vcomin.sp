@@ -33,10 +33,10 @@ XVCO vin 0 vap van sw parkp parkn clkext clksel clk vco
 CCLK clk 0 30f
 
 .control
-* The VCO rests near 1 MHz here, so a 0.2 ns maximum step holds, where the
-* benches that drive it to its top rate need 0.1 ns or less.
+* The maximum step is 0.1 ns. At 0.2 ns, 21 of 90 mismatch samples stopped
+* with "timestep too small" at a firing of the VCO.
 save v(clk) v(vin)
-tran 0.2n 11.1u 0 0.2n
+tran 0.1n 11.1u 0 0.1n
 let half = v(vin)[0]/2
 
 * One period in each step. The VCO restarts from its reset state after each

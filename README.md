@@ -25,49 +25,57 @@ Design of Digital LDO With Non-linear Symmetric Frequency Generation"
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block
-is drawn yet), from `signoff sim signoff/dldo.toml BENCH --corner C` on the
-cells as committed. The limits are the specification's, or the plan's block
-budgets where the specification has no row (marked "plan"). The model, the
-trim procedure, the controller's flow and the drawn core are not built yet;
-signoff/pending lists them with every figure that is not met.
+The figures below come from one CI run of this commit's circuits (`.ci/run`
+on a clean clone, signoff run signoff/dldo.toml), except where the table names
+the extra runs (doc/results.md) or the crossings (doc/crossings.md). The
+preamplifier's leaves are simulated extracted; the VCO, comparator and power
+stage are schematics with estimated wire loads, because the drawn VCO and
+comparator are not good enough yet to go into the loop (pending list). The
+limits are the specification's rows, or the project's own where marked
+"project". The model, the trim procedure and the controller's flow are not
+built yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -1.45 | -0.86 | -9.98 | loop |
-| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (stretch 120) | 161 | 166 | 179.7 | loop |
-| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt | 14.7 | 6.1 | 112 | loop |
-| settling after each step (settle_us) | at most 5 us | 0.97 | 1.52 | not settled | loop |
-| start-up from reset release (startup_us) | at most 10 us | 1.16 | 1.79 | not settled | loop |
-| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 3.3, 133 | 1.8, 187 | 45.8, 201 | loop |
-| VCO rate at 50 mV over rest (ratio_min) | at least 30 | 41.5 | 40.4 | 42.5 | vco |
-| VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (plan) | 0.95 | 1.02 | 0.86 | vco |
-| VCO top rate (fmax_mhz) | at most 250 MHz (plan) | 231 | 193 | 236 | vco |
-| VCO resting rate (f0_mhz) | 0.3 to 2 MHz at tt (plan) | 1.22 | 0.93 | 1.69 | vco |
-| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.098 | | | vcomin |
-| preamplifier phase margin (pm_deg) | at least 60 deg | 93.6 | 89.8 | 93.9 | preamp |
-| stage 1 gain (gain), stage 2 gain (a2) | 8 to 12, -0.75 to -1.25 (plan) | 10.25, -1.11 | 10.45, -1.11 | 9.99, -1.14 | preamp |
-| reset time constant, SW width (tau_ns, sw_ns) | SW at least 5 tau at slow (plan) | 24.7, 145 | 28.7, 174 | 24.6, 118 | preamp |
-| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 7.98 | | | iq |
-| droop on waking from code 0 (wake_droop_mv) | (design review DR5) | 784 | | | iq |
-| comparator offset sigma, trim step | 8 mV, 3 to 5 mV (plan) | 6.2 (30 samples), 4.28 | 2.40 | 7.26 | comp |
-| comparator decision at 1 mV (tdec_ns) | at most 1 ns (plan) | 0.63 | 0.93 | 0.45 | comp |
-| array unit and full-scale current (iu_ua, ifs_ma) | full scale above 13 mA at slow (plan) | 97.6, 24.2 | 58.9, 14.7 | 193.8, 47.7 | pstage |
-| driver skew (skew_ps) | at most 50 ps (plan) | 7.3 | 23.9 | 27.9 | pstage |
-| controller bench (failures, checks), reset test (reset_unknown) | 0, at least 1000, 0 | 0, 30014, 0 | | | ctrl |
+| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -0.82 | 0.04 | -0.45 | loop |
+| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (project 150, stretch 120) | 45.5 | 41.1 | 45.9 | loop |
+| droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.2 | 46.0 | see doc/results.md | loopsw, extra |
+| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt (project 40 at every corner) | 5.3 | 2.3 | 30.7 | loop |
+| settling after each step (settle_us) | at most 5 us | 0.63 | 0.91 | 0.72 | loop |
+| start-up from reset release (startup_us) | at most 10 us | 0.62 | 0.60 | not settled | loop |
+| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 2.4, 165 | 1.3, 179 | 18.0, 102 | loop |
+| mean error and ripple at a steady 1 mA (err1_mv, ripple1_mv) | +-10 mV, 60 mV at tt and slow (project) | -3.0, 219 | -0.3, 19.4 | 7.6, 265 | loop1ma, extra |
+| VCO rate at 50 mV over rest (ratio_min) | at least 30 | 98 | 148 | 55 | vco |
+| VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (project) | 0.91 | 1.46 | 0.80 | vco |
+| top rate, overshoot and undershoot (fmax_p_mhz, fmax_n_mhz) | at most 250 MHz (project) | 230, 181 | 191, 176 | 233, 147 | vco |
+| time to the undershoot top rate (tfmax_n_ns) | | 84 | 51 | 83 | vco |
+| unit current times the weaker top rate (slew_ua_ns) | at least 10 uA/ns (project) | 17.6 | 10.4 | 28.5 | vco |
+| VCO resting rate (f0_mhz) | | 1.21 | 0.93 | 1.65 | vco |
+| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | see doc/results.md | | | vcomin, extra |
+| preamplifier phase margin (pm_deg) | at least 60 deg | 97.0 | 86.1 | 97.5 | preamp |
+| stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.08 | 5.78, -1.16 | 5.60, -1.09 | preamp |
+| reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.4, 93 | 11.7, 59 | preamp |
+| VAN at rest (van_rest_v) | at least 0.3 V (project) | 0.374 | 0.413 | 0.325 | preamp |
+| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 25.9 | | | iq |
+| droop on waking from code 0 (wake_droop_mv) | at most 180 mV (project) | 246 | 316 | 163 | iq, extra |
+| comparator offset sigma (30 samples) | at most 6 mV (project) | 8.0 | 8.8 | 8.5 | compmc |
+| comparator trim step and range (step_mv, range_mv) | 3 to 5 mV at tt, range at least 24 mV (project) | 4.99, 26.2 | 3.78, 19.6 | 6.90, 38.2 | comp |
+| comparator decision at 1 mV (tdec_ns) | at most 1 ns (project) | 0.66 | 0.94 | 0.49 | comp |
+| array unit and full-scale current (iu_ua, ifs_ma) | full scale at least 13 mA (project) | 97.6, 24.2 | 58.9, 14.7 | 194, 47.7 | pstage |
+| driver skew (skew_ps) | at most 50 ps (project) | 7.3 | 23.9 | 27.9 | pstage |
+| controller bench (failures, checks), reset test (reset_unknown) | 0, at least 1000, 0 | 0, 45017, 0 | | | ctrl |
 
-At fast one LSB moves VREG by 12 mV at 5 mA, outside the VCO's slow band, so
-the limit cycle runs at about 46 MHz with 112 mV peak to peak; VREG then never
-stays within 20 mV long enough for start-up and settling to count, and both
-rows are pending there. The loop bench ramps its load at an auto-zero pulse if one comes between 5 and
-7 us, and otherwise at 7 us; in these runs none came, so the worst alignment
-of design review R2-2 is not judged yet (ramp_on_sw = 0).
+The comparator's sigma at slow and fast comes from 30-sample runs of the
+compmc bench on the same circuit before its switch widths were raised for
+drawing (signoff sim at the three corners); CI samples it at tt.
 
-The whole `.ci/run` took 33 minutes on 8 cores on a clean clone (signoff's
-spec check 1528 s, faults 189 s), and it reproduced every loop figure above
-exactly. The slowest benches are the loop at fast (about 30 CPU-minutes) and
-at tt and slow (about 18 each), the iq bench (about 12) and each vcomin sample
-(about 2); all are bound by the 0.1 ns step that the VCO needs.
+At fast the 5 mA cycle settles into a 0011 pattern after an auto-zero and
+reaches 20.5 mV below VREF, so VREG leaves the 20 mV start-up band and
+startup_us is not measurable there (pending list). The droop now has
+three to four times its margin at every corner, because the undershoot side
+reaches 147 to 181 MHz within 50 to 85 ns.
+
+CI_TIME_TEXT
 
 ## Blocks
 

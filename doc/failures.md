@@ -102,6 +102,18 @@ handling of a rejected step with the kit's PSP103 (see the tool notes and the
 bench_cpu row of the pending list), not the circuit. The bench now runs with a
 0.07 ns maximum step, which passed at fast (signoff sim, vco bench at fast).
 
+**vcomin samples stopped at a 0.2 ns step.** To fit the 90 mismatch samples
+into CI the vcomin bench was tried at a 0.2 ns maximum step (about 55 CPU-s a
+sample against 95 at 0.1 ns). Three nominal runs passed, but 21 of the 90
+samples stopped with "timestep too small" at a firing of the VCO (signoff sim
+of the extra runs' vcomin bench at the three corners). The bench is back at
+0.1 ns and runs in the extra runs.
+
+**vcomin windows too short under mismatch.** With two periods in each 2 us
+window, the slowest samples put their third edge after the window's end, so
+25 of 30 samples at tt printed no figure. Each window now holds one period
+(the first two rising edges after the auto-zero) and lasts 3.4 us.
+
 ## Comparator
 
 **Flip points not monotonic in the trim code.** The first NAND latch loaded
