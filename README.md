@@ -75,7 +75,12 @@ startup_us is not measurable there (pending list). The droop now has
 three to four times its margin at every corner, because the undershoot side
 reaches 147 to 181 MHz within 50 to 85 ns.
 
-CI_TIME_TEXT
+The whole `.ci/run` took 17 minutes on a clean clone with ../shared beside it
+and an empty HOME, and 86 CPU-minutes, while other runs shared the machine's
+8 cores. The loop bench takes about 12 to 15 CPU-minutes a corner, the vco
+bench 6 to 8, the iq bench about 12 and the 30 comparator samples about 5.
+The extra runs (doc/results.md) take about 170 CPU-minutes without the
+vcomin samples and about 145 more with them.
 
 ## Blocks
 
@@ -134,7 +139,9 @@ the block alone.
 | vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about half the schematic's top rate |
 | comp | input pair ABBAABBA with dummies; trim units common-centroid per bit | clean, match | schematic: the extracted comparator has a systematic offset from unequal wiring on its two sides |
 
-![preamplifier stage 1](doc/preamp_layout.png)
+![preamplifier leaves](doc/preamp_layout.png)
+![VCO](doc/vco_layout.png)
+![comparator](doc/comp_layout.png)
 
 ## Building and testing
 

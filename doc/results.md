@@ -15,17 +15,22 @@ SW, where the VCO rests for the pulse and the droop should be worst.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| ramp starts on SW (ramp_on_sw) | 1 | 1 | 1 | FAST_SW |
-| droop (droop_mv) | at most 150 mV | 55.2 | 46.0 | FAST_DROOP |
-| overshoot (overshoot_mv) | | 57.6 | 57.5 | FAST_OVER |
-| settling (settle_us) | | 0.64 | 1.01 | FAST_SETTLE |
-| peak clock (fclk_peak_mhz) | | 170 | 179 | FAST_PEAK |
+| ramp starts on SW (ramp_on_sw) | 1 | 1 | 1 | 1 |
+| droop (droop_mv) | at most 150 mV | 55.2 | 46.0 | 84.6 |
+| overshoot (overshoot_mv) | | 57.6 | 57.5 | 34.0 |
+| settling (settle_us) | | 0.64 | 1.01 | 0.74 |
+| peak clock (fclk_peak_mhz) | | 170 | 179 | 121 |
 
 At tt and slow the droop at the pulse is close to the droop at a free phase
 in the CI loop bench, because the pulse is now 55 to 95 ns and the undershoot
 side reaches its top rate within about 50 to 85 ns. At fast the 5 mA limit
 cycle runs 0011 and gives no five successive inversions, so the first pulse
-after 5 us is the one 127 clocks after the last.
+after 5 us is the one 127 clocks after the last, at 17.5 us. The first run
+waited only until 15 us and ramped without a pulse (ramp_on_sw = 0), so the
+bench now waits until 20 us; the fast figures come from `signoff sim
+runs/extra.toml loopsw --corner fast` on that bench. The droop at fast is
+larger with the pulse (84.6 mV against 45.9 mV at a free phase), because its
+clock rests near 9 MHz and the undershoot side reaches only 147 MHz.
 
 ## Steady 1 mA (loop1ma)
 
@@ -57,6 +62,7 @@ second stable mode that the start-up transient enters; that is not shown yet
 
 VMIN_TEXT
 
-The whole `signoff run runs/extra.toml` without the vcomin samples took 171
-CPU-minutes and ended SIGNOFF FAIL on ramp_on_sw at fast, ripple_1ma at tt
-and wake_droop at tt and slow.
+The whole `signoff run runs/extra.toml`, before the vcomin samples were
+added to it and with loopsw waiting only until 15 us, took 171 CPU-minutes
+and ended SIGNOFF FAIL on ramp_on_sw at fast (since rerun as above),
+ripple_1ma at tt and wake_droop at tt and slow.
