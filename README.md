@@ -136,8 +136,8 @@ the block alone.
 | preamp_stage1 | Cin and Cf from equal 6.8 um MIM units, 3 x 3 with Cf in the centre; inverter fingers interleaved | clean, match | extracted |
 | preamp_stage2 | pMOS and diode side by side | clean, match | extracted |
 | preamp_oneshot | | clean, match | extracted |
-| vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about half the schematic's top rate |
-| comp | input pair ABBAABBA with dummies; trim units common-centroid per bit | clean, match | schematic: the extracted comparator has a systematic offset from unequal wiring on its two sides |
+| vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about 0.6 of the schematic's rates |
+| comp | two mirror-image halves; input pair common-centroid with dummies; trim units common-centroid per bit | clean, match | schematic: with its wiring the latch does not finish its precharge in a 2 ns low phase at tt and slow |
 
 ![preamplifier leaves](doc/preamp_layout.png)
 ![VCO](doc/vco_layout.png)
@@ -146,14 +146,16 @@ the block alone.
 ## Building and testing
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
-Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT,
-and `signoff`, the project's sign-off tool. Only a run that ends with
+Verilog, Magic, netgen, KLayout with its Python module, Python 3 with numpy
+and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
+sign-off tool. Only a run that ends with
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on
 the pending list (signoff/pending).
 
     make          # builds the controller model and runs the loop bench at tt
     make test     # the project's own tests, then signoff run on each configuration
-    make extra    # the ramp at an auto-zero pulse, 1 mA and the wake-up, every corner
+    make layout   # the drawn cells' GDS, into build/gds
+    make extra    # VCO minimum samples, ramp at an auto-zero pulse, 1 mA and wake-up
     make crossings  # each block's shortest bench at the corner crossings
 
 `make sim-BENCH CORNER=slow` runs one bench at one corner. CI runs
