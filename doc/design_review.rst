@@ -147,7 +147,9 @@ the table says so, and the item is on the pending list (signoff/pending).
        UP, half a period after the decision, and the latch input depends only
        on that flip-flop and the stored code.
      - loop bench (regulate, startup, settle, ripple and ripple_corners at
-       every corner); loop1ma bench (regulate_1ma, ripple_1ma); ctrl bench.
+       every corner; startup is still missed at fast by 0.5 mV, pending);
+       loop1ma bench in the extra runs (regulate_1ma met, ripple_1ma missed
+       at tt, pending); ctrl bench.
    * - R3-2
      - The droop had no margin (161 to 180 mV). The undershoot clock reached
        only 51 to 62 MHz, because stage 2 pulled VAN down through its

@@ -250,6 +250,21 @@ lower preamplifier gain instead.
 
 ## Whole loop
 
+**Start-up not measurable at fast in the second cut.** At fast the 5 mA cycle
+runs at +-8 mV until the auto-zero at 3.4 us and then settles into a 0011
+cycle from -20.5 to +18.5 mV, about 2.5 LSB of 12 mV (CI run, loop bench at
+fast). Its clock runs near 18 MHz, and VREG settles only about 0.85 of its
+32 ns time constant between a code step and the next decision. VREG then
+leaves the 20 mV start-up band by 0.5 mV, and startup_us is not printed. Not
+fixed: a smaller unit would cost the undershoot slew at slow, which has 4 %
+of margin.
+
+**A racing cycle at 1 mA and tt.** The steady 1 mA run at tt (extra runs)
+settles into a relaxation cycle of about 0.35 us and 219 mV in which the code
+slews at the top rate on both sides, while slow holds a 19 mV cycle at 2 MHz.
+The discrete-time sketch, started at VREF, keeps a slow cycle at tt. Not
+fixed; the start-up transient may be what enters the large cycle.
+
 **Transient stopped 0.4 us after reset release.** This is the VCO's firing
 problem above. The loop bench now runs with a 0.1 ns maximum step, at about
 18 CPU-minutes a corner against the plan's 8.
