@@ -36,7 +36,7 @@ build/gds/vco.gds: layout/vco.tcl layout/extblock.py
 
 # The preamplifier and comparator scripts run in build/gds, so the files they
 # write stay there.
-$(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl
+$(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl layout/preamp_procs.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
 	    || (cat $*.log; exit 1)
