@@ -60,7 +60,22 @@ second stable mode that the start-up transient enters; that is not shown yet
 
 ## VCO minimum under mismatch (vcomin)
 
-VMIN_TEXT
+The vcomin bench finds the error at which the VCO runs slowest from its rate
+at 0, -5 and +5 mV, each after a fresh auto-zero, one period in each step.
+Thirty mismatch samples a corner (`signoff sim runs/extra.toml vcomin
+--corner tt,slow,fast --samples 30`, 179 CPU-minutes on a shared machine):
+
+| corner | samples | mean (mV) | sigma (mV) | row |
+|---|---|---|---|---|
+| tt | 30 | -0.74 | 0.159 | at most 3 mV |
+| slow | 30 | -0.17 | 0.161 | at most 3 mV |
+| fast | 29 of 30 | -1.20 | 0.174 | at most 3 mV |
+
+One fast sample stopped with "timestep too small" at 0.48 us, at a firing of
+the VCO (the simulator's limit in the tool notes), so signoff reports the row
+as not measured at fast; the sigma there is taken over the 29 samples that
+ran, by hand from their printed figures. The mean offset is the stage 2 gain
+of about -1.1, which makes the undershoot side a little steeper.
 
 The whole `signoff run runs/extra.toml`, before the vcomin samples were
 added to it and with loopsw waiting only until 15 us, took 171 CPU-minutes
