@@ -39,7 +39,7 @@ built yet.
 |---|---|---|---|---|---|
 | mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -0.82 | 0.04 | -0.45 | loop |
 | droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (project 150, stretch 120) | 45.5 | 41.1 | 45.9 | loop |
-| droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.2 | 46.0 | see doc/results.md | loopsw, extra |
+| droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.2 | 46.0 | 84.6 | loopsw, extra |
 | limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt (project 40 at every corner) | 5.3 | 2.3 | 30.7 | loop |
 | settling after each step (settle_us) | at most 5 us | 0.63 | 0.91 | 0.72 | loop |
 | start-up from reset release (startup_us) | at most 10 us | 0.62 | 0.60 | not settled | loop |
@@ -51,7 +51,7 @@ built yet.
 | time to the undershoot top rate (tfmax_n_ns) | | 84 | 51 | 83 | vco |
 | unit current times the weaker top rate (slew_ua_ns) | at least 10 uA/ns (project) | 17.6 | 10.4 | 28.5 | vco |
 | VCO resting rate (f0_mhz) | | 1.21 | 0.93 | 1.65 | vco |
-| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | see doc/results.md | | | vcomin, extra |
+| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.159 | 0.161 | 0.174 (29 samples) | vcomin, extra |
 | preamplifier phase margin (pm_deg) | at least 60 deg | 97.0 | 86.1 | 97.5 | preamp |
 | stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.08 | 5.78, -1.16 | 5.60, -1.09 | preamp |
 | reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.4, 93 | 11.7, 59 | preamp |
