@@ -36,11 +36,13 @@ build/gds/vco.gds: layout/vco.tcl layout/extblock.py
 
 # The preamplifier and comparator scripts run in build/gds, so the files they
 # write stay there.
-$(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl layout/preamp_procs.tcl
+$(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
 	    || (cat $*.log; exit 1)
 	test -s $@ || (cat build/gds/$*.log; echo "Magic made no $@"; exit 1)
+
+$(PREAMP): layout/preamp_procs.tcl
 
 lint:
 	verilator --lint-only -Wall --top-module dldo_ctrl_cosim $(RTL)
@@ -50,7 +52,6 @@ loop: ctrl
 
 sim-%: ctrl
 	$(SIGNOFF) sim signoff/dldo.toml $* --corner $(CORNER)
-
 
 pytest:
 	$(PYTHON) -m pytest -q tests
