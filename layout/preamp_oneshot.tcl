@@ -68,44 +68,6 @@ proc channel {tracks top} {
     }
 }
 
-# Via stack from a metal level down to a Metal2 pin, stepping 0.6 um right
-# at each level, since Magic does not stack these vias in one place.
-proc stack {x y level net} {
-    set vias {1 via1 2 via2 3 via3 4 via4 5 via5}
-    while {$level > 2} {
-        set lower [expr {$level - 1}]
-        set via [dict get $vias $lower]
-        set half [expr {$lower == 5 ? 0.31 : 0.1}]
-        set pad [expr {$lower == 5 ? 0.82 : 0.35}]
-        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        set step [expr {$lower == 5 ? 1.0 : 0.6}]
-        rect metal$lower [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + $step + 0.35}] [expr {$y + 0.35}]
-        set x [expr {$x + $step}]
-        set level $lower
-    }
-    pin $net $x $y
-}
-
-# Via stack from a metal level down to a Metal2 pin, stepping 0.6 um right
-# at each level, since Magic does not stack these vias in one place.
-proc stack {x y level net} {
-    set vias {1 via1 2 via2 3 via3 4 via4 5 via5}
-    while {$level > 2} {
-        set lower [expr {$level - 1}]
-        set via [dict get $vias $lower]
-        set half [expr {$lower == 5 ? 0.31 : 0.1}]
-        set pad [expr {$lower == 5 ? 0.82 : 0.35}]
-        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        set step [expr {$lower == 5 ? 1.0 : 0.6}]
-        rect metal$lower [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + $step + 0.35}] [expr {$y + 0.35}]
-        set x [expr {$x + $step}]
-        set level $lower
-    }
-    pin $net $x $y
-}
-
 drc off
 snap internal
 load $cell
