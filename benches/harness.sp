@@ -1,8 +1,9 @@
 * regulator harness: supply, reference, reset, clock select, trim, the macro and its load
-* The including deck sets tsup (supply ramp) and trst (reset release) and
-* drives node prog with the load current in A.
+* The including deck sets vin0 (supply at time 0), tsup (end of the supply
+* ramp) and trst (reset release), and drives node prog with the load current
+* in A.
 
-vsup sup 0 pwl(0 0 {tsup} {vdd})
+vsup sup 0 pwl(0 {vin0} {tsup} {vdd})
 rsup sup vin 0.2
 cin vin 0 1n
 vref_src ref 0 {vref}

@@ -4,7 +4,7 @@ loop: whole regulator, start-up, 5 mA, 500 ns ramp to 10 mA and back
 .include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
-.param tsup=0.5u trst=1u
+.param vin0=0 tsup=0.5u trst=1u
 .include $ROOT/benches/harness.sp
 
 * The ramp starts at 5 us, at whatever phase the auto-zero pulses have; the

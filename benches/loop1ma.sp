@@ -4,7 +4,7 @@ loop1ma: whole regulator at a steady 1 mA, mean error, ripple and clock rate
 .include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
-.param tsup=0.5u trst=1u
+.param vin0=0 tsup=0.5u trst=1u
 .include $ROOT/benches/harness.sp
 
 vprog prog 0 dc 1m

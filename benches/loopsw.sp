@@ -4,7 +4,7 @@ loopsw: whole regulator, 5 mA, 500 ns ramp to 10 mA starting at an auto-zero pul
 .include $ROOT/cells/preamp.sp
 .include $ROOT/cells/ctrl_cosim.sp
 
-.param tsup=0.5u trst=1u
+.param vin0=0 tsup=0.5u trst=1u
 .include $ROOT/benches/harness.sp
 
 * At 5 mA the limit cycle can run 0011 and give no five inversions, so the
