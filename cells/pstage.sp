@@ -13,6 +13,11 @@ XP5 VREG G5 VIN VIN sg13_lv_pmos w=35.2u l=0.13u ng=32      ; 32 fingers
 XP6 VREG G6 VIN VIN sg13_lv_pmos w=70.4u l=0.13u ng=64      ; 64 fingers
 XP7 VREG G7 VIN VIN sg13_lv_pmos w=140.8u l=0.13u ng=128    ; MSB, 128 fingers
 
+* Bleeder
+* At code 0 the array still leaks into VREG (4 nA at tt, 0.54 uA at fast), and
+* with no load nothing else draws it off, so VREG would drift up towards VIN.
+XBLEED VREG VREG VSS VSS sg13_lv_nmos w=0.3u l=20u            ; about 1.6 uA at every corner, three times the leakage at fast
+
 * Drivers, three inversions per bit
 * Bits 5 to 7 are tapered to their load. The small bits cannot be tapered
 * below minimum width, so their chains use a longer channel instead, which

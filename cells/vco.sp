@@ -55,7 +55,7 @@ XCKP GP VAP cap_cmim w=10u l=10u ; about 150 fF, k near 0.87 with the gate and s
 XCKN GN VAN cap_cmim w=10u l=10u ; matched to XCKP
 
 * current limiter and park switches
-XLIM S PB VIN VIN sg13_lv_pmos w=28u l=0.5u ng=7 ; 14 units of XP0, holds the top rate under 250 MHz at every corner
+XLIM S PB VIN VIN sg13_lv_pmos w=27.72u l=0.5u ng=7 ; 13.9 units of XP0, holds the top rate under 250 MHz at fast and the undershoot side above 175 MHz at slow
 XPARKP SP PARKP S VIN sg13_lv_pmos w=4u l=0.13u ; series switch, small drop at I_max
 XPARKN SN PARKN S VIN sg13_lv_pmos w=4u l=0.13u ; matched to XPARKP
 

@@ -3,7 +3,7 @@
 # channel below, where each net has one Metal3 track.
 
 set cell preamp_stage2
-set tracks {VIN VAP VAN VREF VSS}
+set tracks {VIN PB S6 VAP VAN VREF VSS}
 set ports {VIN VSS VREF VAP VAN}
 
 # helpers
@@ -47,20 +47,35 @@ snap internal
 load $cell
 
 # devices
-set pmos [device sg13_lv_pmos xp6 1.5 0 w 2.4 l 0.5 topc 1 botc 0]
-set diode [device sg13_lv_nmos xn6 6.0 0 w 1.2 l 1.0 topc 1 botc 0]
-set sink [device sg13_lv_nmos xn7 9.0 0 w 0.3 l 40 topc 1 botc 0]
+set unit [device sg13_lv_pmos xp9 1.5 0 w 0.6 l 0.5 topc 1 botc 0]
+set limit [device sg13_lv_pmos xp8 3.8 0 w 10 l 0.5 nf 2 topc 1 botc 0]
+set pmos [device sg13_lv_pmos xp6 8.0 0 w 2.4 l 0.5 topc 1 botc 0]
+set diode [device sg13_lv_nmos xn6 12.5 0 w 0.9 l 1.0 topc 1 botc 0]
+set sink [device sg13_lv_nmos xn7 15.5 0 w 0.3 l 40 topc 1 botc 0]
+set bias [device sg13_lv_nmos xn9 59.0 0 w 0.3 l 40 topc 1 botc 0]
 
 # well and taps
 tap ntap 0 0 VIN
-rect nwell -0.31 -0.6 3.6 3.3
-tap ptap 4.3 0 VSS
-tap ptap 10.5 -1.5 VSS 38.0
-tap ptap 50.8 0 VSS
+rect nwell -0.31 -0.6 10.1 11.5
+tap ptap 10.8 0 VSS
+tap ptap 17.0 -1.5 VSS 38.0
+tap ptap 57.3 0 VSS
+tap ptap 60.5 -1.5 VSS 38.0
+tap ptap 100.8 0 VSS
+
+# cap mirror, XP8's outer diffusions are its sources
+diffpin $unit D PB
+diffpin $unit S VIN
+gatepin $unit G PB
+diffpin $limit D0 VIN
+diffpin $limit S1 S6
+rightpin $limit VIN
+gatepin $limit G0 PB
+gatepin $limit G1 PB
 
 # pins
 diffpin $pmos D VAN
-diffpin $pmos S VIN
+diffpin $pmos S S6
 gatepin $pmos G VAP
 diffpin $diode D VAN
 diffpin $diode S VSS
@@ -68,6 +83,9 @@ gatepin $diode G VAN
 diffpin $sink D VAN
 diffpin $sink S VSS
 gatepin $sink G VREF
+diffpin $bias D PB
+diffpin $bias S VSS
+gatepin $bias G VREF
 
 channel $tracks -2.2
 foreach net $ports { portlabel $net }

@@ -32,7 +32,7 @@ set columns {
     p    {XP1     0.4 0.5  1 {NB PB VIN}}
     p    {XPS1    0.4 0.5  1 {ST1 ST1 VIN}}
     p    {XPS2    0.4 0.5  1 {VG VG ST1}}
-    p    {XLIM    4   0.5  7 {S PB VIN}}
+    p    {XLIM    3.96 0.5 7 {S PB VIN}}
     lead GP
     lead GN
     p    {XPARKP  4   0.13 1 {SP PARKP S}}
