@@ -10,7 +10,7 @@ PREAMP  := build/gds/preamp_stage1.gds build/gds/preamp_stage2.gds build/gds/pre
 COMP    := build/gds/comp.gds
 LAYOUTS := build/gds/vco.gds $(COMP) $(PREAMP)
 
-.PHONY: all ctrl loop lint test pytest signoff layout extra crossings clean
+.PHONY: all ctrl loop lint test pytest signoff layout pictures extra crossings clean
 
 all: ctrl loop
 
@@ -43,6 +43,12 @@ $(PREAMP) $(COMP): build/gds/%.gds: layout/%.tcl
 	test -s $@ || (cat build/gds/$*.log; echo "Magic made no $@"; exit 1)
 
 $(PREAMP): layout/preamp_procs.tcl
+
+# Layout pictures of the README, written by layout/picture.py
+pictures: layout
+	klayout -zz -r layout/picture.py -rd out=doc/preamp_layout.png -rd cells="$(PREAMP)"
+	klayout -zz -r layout/picture.py -rd out=doc/vco_layout.png -rd cells="build/gds/vco.gds"
+	klayout -zz -r layout/picture.py -rd out=doc/comp_layout.png -rd cells="$(COMP)"
 
 lint:
 	verilator --lint-only -Wall --top-module dldo_ctrl_cosim $(RTL)

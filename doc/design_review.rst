@@ -59,9 +59,7 @@ the table says so, and the item is on the pending list (signoff/pending).
      - medium
      - PARKP cuts only the Ip device and PARKN only the In device; the
        preamplifier keeps amplifying.
-     - iq bench, wake_droop_mv. It reads 784 mV at tt: with VREG 23 mV above
-       VREF at code 0 the In device is nearly off, so the clock almost stops
-       until VREG has fallen through VREF. Still open and listed.
+     - wake bench in the extra runs, wake_droop_mv. Still open and listed.
    * - DR6
      - An auto-zero pulse shorter than the reset loop's time constant leaves
        most of the error stored, and a pulse at the start of a droop adds its
@@ -90,7 +88,7 @@ the table says so, and the item is on the pending list (signoff/pending).
      - An ideal 5 mA sink drags VREG below ground during reset.
      - low
      - The load sink has compliance (no current below 0.2 V).
-     - loop and iq benches; startup row.
+     - loop, iq and wake benches; startup row.
    * - DR10
      - Switching CLK_SEL while the loop runs can leave a runt clock phase.
      - low
@@ -168,7 +166,7 @@ the table says so, and the item is on the pending list (signoff/pending).
      - Waking from code 0 at zero load to 5 mA drooped 784 mV at tt.
      - high
      - See the wake_droop entry of the pending list for what is met.
-     - iq bench, wake_droop_mv.
+     - wake bench in the extra runs, wake_droop_mv.
    * - R3-4
      - Benches with the VCO need a 0.1 ns step and CI needed about 190
        CPU-minutes. The cause is in ngspice 45's handling of OSDI devices
@@ -193,7 +191,8 @@ the table says so, and the item is on the pending list (signoff/pending).
      - The supply, reference, reset and trim harness was repeated in two
        benches.
      - low
-     - benches/harness.sp, included by the loop, loop1ma and iq benches.
+     - benches/harness.sp, included by the loop, loop1ma, iq and wake
+       benches.
      - those benches.
    * - R3-7
      - The vco bench printed an upper bound as a measured rate when a window
@@ -230,7 +229,7 @@ the table says so, and the item is on the pending list (signoff/pending).
      - The gain plan bounds G alone. With G at 4.8 and stage 2 at 0.75 the VAN
        side gets only about 19 times at 50 mV at fast.
      - medium
-     - The product G |a2| is kept at 5.4 or more at every corner, and the
+     - The product of G and the magnitude of a2 is kept at 5.4 or more at every corner, and the
        vco_ratio row reads the lesser side.
      - preamp bench (gain, a2); vco_ratio row at every corner.
    * - R3-E
@@ -240,3 +239,9 @@ the table says so, and the item is on the pending list (signoff/pending).
      - The zero, where one is needed, is placed near crossover, and SW is
        sized from the measured settling at slow.
      - preamp bench (tau_ns, sw_ns); vco_min_sigma row.
+   * - R4-1
+     - At zero load the array's leakage lifts VREG at code 0 towards VIN, and
+       stage 2 then draws 75 uA at tt.
+     - high
+     - Bleeder on VREG; stage 2's current capped.
+     - iq bench from the code-0 operating point; iq, rest_level rows.

@@ -37,27 +37,28 @@ built yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -0.82 | 0.04 | -0.45 | loop |
-| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (project 150, stretch 120) | 45.5 | 41.1 | 45.9 | loop |
+| mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -0.89 | -0.04 | 0.02 | loop |
+| droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (project 150, stretch 120) | 45.1 | 40.7 | 72.1 | loop |
 | droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.2 | 46.0 | 84.6 | loopsw, extra |
-| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt (project 40 at every corner) | 5.3 | 2.3 | 30.7 | loop |
-| settling after each step (settle_us) | at most 5 us | 0.63 | 0.91 | 0.72 | loop |
-| start-up from reset release (startup_us) | at most 10 us | 0.62 | 0.60 | not settled | loop |
-| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 2.4, 165 | 1.3, 179 | 18.0, 102 | loop |
+| limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt (project 40 at every corner) | 5.3 | 2.3 | 31.3 | loop |
+| settling after each step (settle_us) | at most 5 us | 0.63 | 0.92 | 0.73 | loop |
+| start-up from reset release (startup_us) | at most 10 us | 0.61 | 0.60 | not settled | loop |
+| resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 2.4, 169 | 1.3, 178 | 17.0, 125 | loop |
 | mean error and ripple at a steady 1 mA (err1_mv, ripple1_mv) | +-10 mV, 60 mV at tt and slow (project) | -3.0, 219 | -0.3, 19.4 | 7.6, 265 | loop1ma, extra |
-| VCO rate at 50 mV over rest (ratio_min) | at least 30 | 98 | 148 | 55 | vco |
-| VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (project) | 0.91 | 1.46 | 0.80 | vco |
-| top rate, overshoot and undershoot (fmax_p_mhz, fmax_n_mhz) | at most 250 MHz (project) | 230, 181 | 191, 176 | 233, 147 | vco |
-| time to the undershoot top rate (tfmax_n_ns) | | 84 | 51 | 83 | vco |
-| unit current times the weaker top rate (slew_ua_ns) | at least 10 uA/ns (project) | 17.6 | 10.4 | 28.5 | vco |
-| VCO resting rate (f0_mhz) | | 1.21 | 0.93 | 1.65 | vco |
+| VCO rate at 50 mV over rest (ratio_min) | at least 30 | 98 | 147 | 54 | vco |
+| VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (project) | 0.91 | 1.66 | 0.74 | vco |
+| top rate, overshoot and undershoot (fmax_p_mhz, fmax_n_mhz) | at most 250 MHz (project) | 228, 178 | 189, 176 | 249.5, 126 | vco |
+| time to the undershoot top rate (tfmax_n_ns) | | 85 | 45 | 99 | vco |
+| unit current times the weaker top rate (slew_ua_ns) | at least 10 uA/ns (project) | 17.1 | 10.06 | 24.2 | vco |
+| VCO resting rate (f0_mhz) | | 1.22 | 0.93 | 1.66 | vco |
 | sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.159 | 0.161 | 0.174 (29 samples) | vcomin, extra |
-| preamplifier phase margin (pm_deg) | at least 60 deg | 97.0 | 86.1 | 97.5 | preamp |
-| stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.08 | 5.78, -1.16 | 5.60, -1.09 | preamp |
-| reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.4, 93 | 11.7, 59 | preamp |
-| VAN at rest (van_rest_v) | at least 0.3 V (project) | 0.374 | 0.413 | 0.325 | preamp |
-| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 25.9 | | | iq |
-| droop on waking from code 0 (wake_droop_mv) | at most 180 mV (project) | 246 | 316 | 163 | iq, extra |
+| preamplifier phase margin (pm_deg) | at least 60 deg | 97.0 | 86.2 | 97.6 | preamp |
+| stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.05 | 5.78, -1.18 | 5.60, -1.02 | preamp |
+| reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.5, 93 | 11.7, 59 | preamp |
+| VAN at rest (van_rest_v) | at least 0.3 V (project) | 0.383 | 0.423 | 0.331 | preamp |
+| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 12.3 | 9.9 | 17.3 | iq |
+| VREG - VREF in the zero-load state (err_rest_mv) | within +-10 mV (project) | 0.99 | 0.99 | 1.37 | iq |
+| droop on waking from code 0 (wake_droop_mv) | at most 180 mV (project) | 187 | 172 | 197 | wake, extra |
 | comparator offset sigma (30 samples) | at most 6 mV (project) | 8.0 | 8.8 | 8.5 | compmc |
 | comparator trim step and range (step_mv, range_mv) | 3 to 5 mV at tt, range at least 24 mV (project) | 4.99, 26.2 | 3.78, 19.6 | 6.90, 38.2 | comp |
 | comparator decision at 1 mV (tdec_ns) | at most 1 ns (project) | 0.66 | 0.94 | 0.49 | comp |
@@ -70,10 +71,23 @@ compmc bench on the same circuit before its switch widths were raised for
 drawing (signoff sim at the three corners); CI samples it at tt.
 
 At fast the 5 mA cycle settles into a 0011 pattern after an auto-zero and
-reaches 20.5 mV below VREF, so VREG leaves the 20 mV start-up band and
-startup_us is not measurable there (pending list). The droop now has
-three to four times its margin at every corner, because the undershoot side
-reaches 147 to 181 MHz within 50 to 85 ns.
+runs about 20 mV either side of VREF, so VREG leaves the 20 mV start-up band
+and startup_us is not measurable there (pending list). Where in that cycle
+the ramp starts sets the droop at fast: the same bench with the
+preamplifier's schematic, which shifts the cycle's phase, droops 46.1 mV
+(signoff sim loop at fast) against 72.1 mV extracted. The droop keeps
+two to four times its margin at every corner, because the undershoot side
+reaches 126 to 178 MHz within 45 to 100 ns.
+
+At zero load a bleeder in the power stage draws about 1.6 uA from VREG, more
+than the array leaks at code 0 at any corner (0.54 uA at fast), so VREG
+settles at the comparator's flip point and the loop steps between codes 0 and
+1. The iq bench starts from the operating point with the code held at 0 and
+holds VREG 1 mV above VREF with a one-sided floor, whose current stands in
+for the array's and is counted in iq_ua (1.6 uA at tt). After a small load
+goes away VREG can rest some millivolts above VREF for milliseconds, and the
+wake-up ramp starts from such a rest (err_rest_mv of the wake bench: 13.8,
+7.3 and 48 mV at tt, slow and fast).
 
 The whole `.ci/run` took 17 minutes on a clean clone with ../shared beside it
 and an empty HOME, and 86 CPU-minutes, while other runs shared the machine's
@@ -86,10 +100,10 @@ vcomin samples and about 145 more with them.
 
 | block | source | function |
 |---|---|---|
-| preamp | cells/preamp.sp with leaves cells/preamp_stage1.sp, preamp_stage2.sp, preamp_oneshot.sp | Stage 1 with capacitive feedback (G = Cin/Cf, seven MIM units over one, about 6), auto-zeroed on SW; stage 2, a pMOS common source with an nMOS diode and a small sink beside it (gain -1); a one-shot that turns each rising AZ edge into SW (about 55 to 95 ns), held by RST_N. Drawn, each leaf its own cell. |
+| preamp | cells/preamp.sp with leaves cells/preamp_stage1.sp, preamp_stage2.sp, preamp_oneshot.sp | Stage 1 with capacitive feedback (G = Cin/Cf, seven MIM units over one, about 6), auto-zeroed on SW; stage 2, a pMOS common source with an nMOS diode and a small sink beside it (gain -1), its current capped near 25 uA by a pMOS mirrored from a VREF-biased diode; a one-shot that turns each rising AZ edge into SW (about 55 to 95 ns), held by RST_N. Drawn, each leaf its own cell. |
 | vco | cells/vco.sp | Current-summing Schmitt-trigger relaxation oscillator. The pair's gates are AC-coupled from VAP and VAN and reset during SW to a replica that carries the rest current from an rppd reference. A limiter clamps the top rate. PARKP cuts the Ip device, PARKN the In device. Divide by two, and a mux to CLK_EXT. Drawn, but the loop still simulates its schematic (see Layout). |
 | comp | cells/comp.sp | StrongARM latch with nMOS inputs and an SR latch. It decides at the rising edge of CLK and holds UP (VREG below VREF) until the next one. 4-bit sign-magnitude trim of mirrored unit fingers beside the input pair, TRIM3 the sign. |
-| pstage | cells/pstage.sp | Eight binary-weighted sg13_lv pMOS (1.1 um fingers, one device per bit) with three-stage drivers matched to about 180 ps. |
+| pstage | cells/pstage.sp | Eight binary-weighted sg13_lv pMOS (1.1 um fingers, one device per bit) with three-stage drivers matched to about 180 ps, and a bleeder of about 1.6 uA on VREG that outdraws the array's leakage at code 0. |
 | dldo_ctrl | rtl/dldo_ctrl.sv | Captures UP at the falling edge in one flip-flop; the code is a latch, open while CLK is low, that shows the stored code stepped by one towards that decision, saturating at 0 and 255. AZ moves at the rising edge: one clock at reset release, after five successive inversions, and 127 clocks after the last auto-zero. PARK_P at code 0, PARK_N at code 255. |
 | dldo | cells/dldo.sp | Top level with estimated wire loads on the nets that no drawn cell holds; the controller runs in ngspice through d_cosim and Verilator (cells/ctrl_cosim.sp). |
 
@@ -134,7 +148,7 @@ the block alone.
 | cell | matching | DRC, LVS | in the loop |
 |---|---|---|---|
 | preamp_stage1 | Cin and Cf from equal 6.8 um MIM units, 3 x 3 with Cf in the centre; inverter fingers interleaved | clean, match | extracted |
-| preamp_stage2 | pMOS and diode side by side | clean, match | extracted |
+| preamp_stage2 | pMOS and diode side by side; the cap's mirror pair in one well | clean, match | extracted |
 | preamp_oneshot | | clean, match | extracted |
 | vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about 0.6 of the schematic's rates |
 | comp | two mirror-image halves; input pair common-centroid with dummies; trim units common-centroid per bit | clean, match | schematic: with its wiring the latch does not finish its precharge in a 2 ns low phase at tt and slow |
@@ -155,6 +169,7 @@ the pending list (signoff/pending).
     make          # builds the controller model and runs the loop bench at tt
     make test     # the project's own tests, then signoff run on each configuration
     make layout   # the drawn cells' GDS, into build/gds
+    make pictures # the layout pictures in doc/, from that GDS
     make extra    # VCO minimum samples, ramp at an auto-zero pulse, 1 mA and wake-up
     make crossings  # each block's shortest bench at the corner crossings
 

@@ -295,6 +295,58 @@ that happened to be inside the band at the window's end counted as settled.
 Settling now needs 1 us inside the band before the window ends, and one
 unsettled step voids settle_us.
 
+**Quiescent current of 75 uA at zero load.** At code 0 the array still leaks
+into VREG (4.4 nA at tt and 0.54 uA at fast with VREG at 1.0 V, power stage
+alone), and nothing in the macro drew it off. At zero load VREG therefore kept
+rising after the code reached 0 and settled near VIN. With the clock parked
+no auto-zero followed, stage 1 amplified the whole rise, VAP fell to ground,
+and stage 2's pMOS drove its diode far beyond its bias. The iq bench of the
+time read the current 2 to 6 us after the load went away, while VREG was
+still rising 31 mV above VREF, and passed at 25.9 uA. Started from the
+operating point at code 0, the same design read 78.7 uA at tt with VREG at
+1.1995 V. Fix: a bleeder of about 1.6 uA on VREG in the power stage, and a
+cap on stage 2's current (XP8). The iq bench now reads 12.3 uA at tt.
+
+**A cap biased from the summing node folded back.** The first cap had its
+gate on stage 1's summing node X, at XP1's bias. As a 16u/0.5u device its gate
+load on X cut the extracted gain to 5.26 to 5.42, and once stage 1 saturated
+on a large overshoot X rose and shut stage 2 off. With a 10u/0.25u device the
+preamplifier's current fell from 21.6 uA at +60 mV to 12.3 uA at +160 mV
+(schematic, tt), and VAN fell back. The cap now
+mirrors a diode fed by a copy of the VREF-gated sink, which holds however far
+stage 1 saturates.
+
+**Top rate at fast reached the clamp.** Before the cap, VAN rose 0.63 V on a
++300 mV step at fast. That lifted GN 0.3 V above VIN, turned on the pMOS of
+its reset gate and pumped charge through VR into GP, so Ip stayed below the
+limiter's clamp (236 MHz on the schematic). With VAN capped GN stays within
+0.1 V of VIN, Ip reaches the clamp, and the top rate read 250.4 MHz against
+250. XLIM was trimmed by 1 %, to 249.5 MHz. The undershoot side at slow
+follows the same clamp, so its slew fell from 10.16 to 10.06 uA/ns. Both ends
+of the clamp now have under 1 % of margin; a reference with less spread over
+the corners would widen it.
+
+**Wake-up from the operating point took its first decision in the ramp.**
+Started at VREF with the code held at 0, the VCO rested at In alone and gave
+no rising edge for 10 us, so the controller's first decision, and with it
+the auto-zero after reset release, fell into the load ramp at tt and the
+droop read 514 mV. A ceiling 1 mV above VREF, meant to stand in for the
+bleeder's milliseconds, did not help either, because the comparator flips
+above it and the code stepped between 0 and 1 against it. The wake bench
+keeps the earlier sequence instead: 5 mA, the load taken away over 1 us, a
+rest at code 0 and the ramp back.
+
+**The vco bench flattered the undershoot side.** Its -300 mV step follows a
++300 mV step and an auto-zero, and the auto-zero ends before VAN has settled
+back, so the leftover pulls GN below VR and strengthens the In device. Before
+stage 2 was capped, VAN rose 0.63 V on the overshoot and the effect was large:
+on the schematic at fast the undershoot top rate read 152 MHz in the usual
+order and 130 MHz with the -300 mV step first. With the cap it reads 124 MHz
+with the step first.
+The fast_low crossing, which read 10.9 uA/ns of slew, now reads 9.23. Not
+fixed; the bench needs a longer settling before each auto-zero, and the
+undershoot side at fast a few percent more rate.
+
 ## VCO layout
 
 **Bent rppd extracted with both terminals on one net.** Magic extracts the

@@ -48,6 +48,11 @@ reference and not the pair's drive. The raw oscillator runs at twice f_max,
 so with f = (Ip + In)/(Cc V_LH), a clamp of 20 uA and Cc V_LH of about 45 fC
 give a raw 440 MHz. Cc is therefore a few tens of fF.
 
+The clamp follows the reference over the corners by about 1.3 times, from
+189 MHz at slow to 249.5 MHz at fast (vco bench), and the undershoot side at
+slow tracks it at 176 MHz. That window is only just wide enough: the top rate
+at fast and the slew at slow (10.06 uA/ns) each keep under 1 % of margin.
+
 ## Preamplifier gain and the slow band
 
 The VCO law is f(e) = f_rest cosh(G k e / (n V_T)) until the clamp, with
@@ -101,6 +106,22 @@ The rest rate is f_rest = 2 I_rest / (2 Cc V_LH) for CLK. With I_rest of
 window is 0.3 to 2 MHz at tt and a spread of at most 5x across corners; the
 reference resistor is rppd for its small spread.
 
+## Zero load
+
+At code 0 every array device is off, but together they still leak into VREG,
+4.4 nA at tt and 0.54 uA at fast with VREG at 1.0 V. The bleeder in the power
+stage, a 0.3u/20u nMOS diode on VREG, draws about 1.6 uA at every corner, so
+with no load VREG drifts down by about 2 to 3 mV/ms until the comparator asks
+for code 1. The loop then rests at the comparator's flip point and steps
+between codes 0 and 1 now and then, and the bleeder is its whole load. The
+quiescent current is the front end's plus that 1.6 uA.
+
+After a small load goes away, the bleeder needs milliseconds to bring VREG
+back from a few millivolts above VREF, and stage 1 amplifies that offset all
+the while. Stage 2's current grows steeply as VAP falls, so XP8 caps it. The
+preamplifier alone draws 9.2 uA at rest and 25.8 uA at +160 mV at tt, against
+74 uA without the cap (schematic, all three corners within 24 to 26 uA).
+
 ## Energy per clock and efficiency
 
 | part | budget | block figure (tt) |
@@ -139,5 +160,7 @@ code, 161 to 180 mV.
 
 A ramp that wakes the array from code 0 at zero load gets no triode help,
 because R_out at a low code is large. Its droop is the charge lost while the
-clock climbs from rest to its top rate, and the 30 mV that VREG rests above
-VREF at code 0 adds to it (wake_droop on the pending list).
+clock climbs from rest to its top rate. Where the last small load left VREG
+some millivolts above VREF, the In device rests nearly off and the clock
+starts only once VREG has fallen through VREF, so that offset adds to the
+droop (wake_droop on the pending list).
