@@ -9,8 +9,9 @@ wake: 5 mA, the load taken away, rest at code 0, then a 500 ns ramp back to 5 mA
 
 * The loop starts at 5 mA, then the load is taken away slowly, so that the
 * code walks down to 0 with VREG near VREF rather than stranded far above it.
-* The bleeder needs milliseconds to draw VREG down from where the walk leaves
-* it, so the ramp comes from that rest.
+* The bleeder needs tens of microseconds to draw VREG down from where the walk
+* leaves it, so the ramp starts while VREG is still above VREF; err_rest_mv
+* reads how far.
 vprog prog 0 pwl(0 5m 4u 5m 5u 0 11u 0 11.5u 5m)
 
 .control

@@ -245,3 +245,10 @@ the table says so, and the item is on the pending list (signoff/pending).
      - high
      - Bleeder on VREG; stage 2's current capped.
      - iq bench from the code-0 operating point; iq, rest_level rows.
+   * - R4-2
+     - iq_ua holds VREG 1 mV above VREF, the bottom of the free zero-load
+       cycle, where the front end draws least.
+     - low
+     - The results table names the held level; the free cycle's average is
+       not measured.
+     - iq bench; iq row.

@@ -56,9 +56,9 @@ built yet.
 | stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.05 | 5.78, -1.18 | 5.60, -1.02 | preamp |
 | reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.5, 93 | 11.7, 59 | preamp |
 | VAN at rest (van_rest_v) | at least 0.3 V (project) | 0.383 | 0.423 | 0.331 | preamp |
-| quiescent current at zero load (iq_ua) | at most 40 uA (stretch 20) at tt | 12.3 | 9.9 | 17.3 | iq |
+| quiescent current at zero load, VREG held 1 mV above VREF (iq_ua) | at most 40 uA (stretch 20) at tt | 12.3 | 9.9 | 17.3 | iq |
 | VREG - VREF in the zero-load state (err_rest_mv) | within +-10 mV (project) | 0.99 | 0.99 | 1.37 | iq |
-| droop on waking from code 0 (wake_droop_mv) | at most 180 mV (project) | 187 | 172 | 197 | wake, extra |
+| droop on waking from code 0 (wake_droop_mv) | at most 180 mV (project) | 191 | 264 | 187 | wake, extra |
 | comparator offset sigma (30 samples) | at most 6 mV (project) | 8.0 | 8.8 | 8.5 | compmc |
 | comparator trim step and range (step_mv, range_mv) | 3 to 5 mV at tt, range at least 24 mV (project) | 4.99, 26.2 | 3.78, 19.6 | 6.90, 38.2 | comp |
 | comparator decision at 1 mV (tdec_ns) | at most 1 ns (project) | 0.66 | 0.94 | 0.49 | comp |
@@ -83,11 +83,14 @@ At zero load a bleeder in the power stage draws about 1.6 uA from VREG, more
 than the array leaks at code 0 at any corner (0.54 uA at fast), so VREG
 settles at the comparator's flip point and the loop steps between codes 0 and
 1. The iq bench starts from the operating point with the code held at 0 and
-holds VREG 1 mV above VREF with a one-sided floor, whose current stands in
-for the array's and is counted in iq_ua (1.6 uA at tt). After a small load
-goes away VREG can rest some millivolts above VREF for milliseconds, and the
-wake-up ramp starts from such a rest (err_rest_mv of the wake bench: 13.8,
-7.3 and 48 mV at tt, slow and fast).
+holds VREG 1 mV above VREF with a one-sided floor, whose current stands in for
+the array's and is counted in iq_ua (1.6 uA at tt). In the free zero-load
+cycle VREG rises above VREF after each step to code 1, and the front end draws
+more there, so the average current is somewhat higher than iq_ua. After a load
+goes away VREG can stay tens of millivolts above VREF for tens of
+microseconds. The wake bench takes 5 mA away over 1 us and starts its ramp
+back 6 us later, while the bleeder is still drawing VREG down (err_rest_mv:
+14.2, 34.1 and 52.2 mV at tt, slow and fast).
 
 The whole `.ci/run` took 17 minutes on a clean clone with ../shared beside it
 and an empty HOME, and 86 CPU-minutes, while other runs shared the machine's

@@ -331,10 +331,20 @@ Started at VREF with the code held at 0, the VCO rested at In alone and gave
 no rising edge for 10 us, so the controller's first decision, and with it
 the auto-zero after reset release, fell into the load ramp at tt and the
 droop read 514 mV. A ceiling 1 mV above VREF, meant to stand in for the
-bleeder's milliseconds, did not help either, because the comparator flips
+bleeder's slow pull-down, did not help either, because the comparator flips
 above it and the code stepped between 0 and 1 against it. The wake bench
 keeps the earlier sequence instead: 5 mA, the load taken away over 1 us, a
 rest at code 0 and the ramp back.
+
+**The zero-load time scale was written a thousand times too slow.** The
+sizing notes, the README and the wake bench's comment said that the bleeder
+draws VREG down over milliseconds. Its 1.6 uA on 500 pF gives 3.2 mV/us, and
+the wake bench's waveform falls 2.3 to 3.7 mV/us. Cause: a unit slip in the
+estimate, not held against a waveform. Fix: the documents give the rate in
+mV/us from the wake bench. The README and the pending list also carried wake
+figures from an earlier form of the wake bench; they now give the committed
+bench's (191, 264 and 187 mV at tt, slow and fast), and iq_ua is named with
+the level at which the bench holds VREG.
 
 **The vco bench flattered the undershoot side.** Its -300 mV step follows a
 +300 mV step and an auto-zero, and the auto-zero ends before VAN has settled

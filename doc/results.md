@@ -50,13 +50,18 @@ preamplifier's poles and the auto-zero pulses, so the large cycle may be a
 second stable mode that the start-up transient enters; that is not shown yet
 (pending list, light_load).
 
-## Wake from zero load (iq bench)
+## Wake from zero load (wake)
+
+The wake bench runs the loop at 5 mA, takes the load away over 1 us, so that
+the code walks down to 0 and the clock parks, and 6 us after the load has gone
+ramps it back to 5 mA in 500 ns. err_rest_mv is the mean of VREG - VREF over
+the 2 us before the ramp, while the bleeder is still drawing VREG down. The
+figures come from `signoff sim runs/extra.toml wake --corner C` at each corner.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| input current at rest (iq_ua) | at most 40 uA at tt | 25.9 | 37.5 | 48.0 |
-| VREG above VREF at code 0 (err_rest_mv) | | 31.4 | 50.6 | 67.8 |
-| droop on the 0 to 5 mA ramp (wake_droop_mv) | at most 180 mV | 246 | 316 | 163 |
+| VREG above VREF before the ramp (err_rest_mv) | | 14.2 | 34.1 | 52.2 |
+| droop on the 0 to 5 mA ramp (wake_droop_mv) | at most 180 mV | 191 | 264 | 187 |
 
 ## VCO minimum under mismatch (vcomin)
 

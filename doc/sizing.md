@@ -111,16 +111,18 @@ reference resistor is rppd for its small spread.
 At code 0 every array device is off, but together they still leak into VREG,
 4.4 nA at tt and 0.54 uA at fast with VREG at 1.0 V. The bleeder in the power
 stage, a 0.3u/20u nMOS diode on VREG, draws about 1.6 uA at every corner, so
-with no load VREG drifts down by about 2 to 3 mV/ms until the comparator asks
-for code 1. The loop then rests at the comparator's flip point and steps
-between codes 0 and 1 now and then, and the bleeder is its whole load. The
-quiescent current is the front end's plus that 1.6 uA.
+with no load VREG drifts down by about 2 to 4 mV/us (2.3, 3.4 and 3.7 mV/us at
+fast, tt and slow in the wake bench) until the comparator asks for code 1. The
+loop then rests at the comparator's flip point and steps between codes 0 and 1
+now and then, and the bleeder is its whole load. The quiescent current is the
+front end's plus that 1.6 uA.
 
-After a small load goes away, the bleeder needs milliseconds to bring VREG
-back from a few millivolts above VREF, and stage 1 amplifies that offset all
-the while. Stage 2's current grows steeply as VAP falls, so XP8 caps it. The
-preamplifier alone draws 9.2 uA at rest and 25.8 uA at +160 mV at tt, against
-74 uA without the cap (schematic, all three corners within 24 to 26 uA).
+After a load goes away, the bleeder needs tens of microseconds to bring VREG
+back from some tens of millivolts above VREF, where the walk to code 0 leaves
+it, and stage 1 amplifies that offset all the while. Stage 2's current grows
+steeply as VAP falls, so XP8 caps it. The preamplifier alone draws 9.2 uA at
+rest and 25.8 uA at +160 mV at tt, against 74 uA without the cap (schematic,
+all three corners within 24 to 26 uA).
 
 ## Energy per clock and efficiency
 
