@@ -39,19 +39,19 @@ built yet.
 |---|---|---|---|---|---|
 | mean VREG - VREF at 5 mA (err_mv) | within +-10 mV | -0.89 | -0.04 | 0.02 | loop |
 | droop, 5 to 10 mA in 500 ns (droop_mv) | at most 180 mV (project 150, stretch 120) | 45.1 | 40.7 | 72.1 | loop |
-| droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.2 | 46.0 | 84.6 | loopsw, extra |
+| droop with the ramp at an auto-zero pulse | at most 150 mV (project) | 55.1 | 45.7 | 85.9 | loopsw, extra |
 | limit-cycle ripple at 5 mA (ripple_mv) | at most 20 mV at tt (project 40 at every corner) | 5.3 | 2.3 | 31.3 | loop |
 | settling after each step (settle_us) | at most 5 us | 0.63 | 0.92 | 0.73 | loop |
 | start-up from reset release (startup_us) | at most 10 us | 0.61 | 0.60 | not settled | loop |
 | resting and peak clock (fclk_rest_mhz, fclk_peak_mhz) | | 2.4, 169 | 1.3, 178 | 17.0, 125 | loop |
-| mean error and ripple at a steady 1 mA (err1_mv, ripple1_mv) | +-10 mV, 60 mV at tt and slow (project) | -3.0, 219 | -0.3, 19.4 | 7.6, 265 | loop1ma, extra |
+| mean error and ripple at a steady 1 mA (err1_mv, ripple1_mv) | +-10 mV, 60 mV at tt and slow (project) | -6.1, 221 | -0.4, 19.4 | -9.6, 291 | loop1ma, extra |
 | VCO rate at 50 mV over rest (ratio_min) | at least 30 | 98 | 147 | 54 | vco |
 | VCO symmetry f(-10 mV)/f(+10 mV) (sym10) | 0.5 to 2 (project) | 0.91 | 1.66 | 0.74 | vco |
 | top rate, overshoot and undershoot (fmax_p_mhz, fmax_n_mhz) | at most 250 MHz (project) | 228, 178 | 189, 176 | 249.5, 126 | vco |
 | time to the undershoot top rate (tfmax_n_ns) | | 85 | 45 | 99 | vco |
 | unit current times the weaker top rate (slew_ua_ns) | at least 10 uA/ns (project) | 17.1 | 10.06 | 24.2 | vco |
 | VCO resting rate (f0_mhz) | | 1.22 | 0.93 | 1.66 | vco |
-| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.159 | 0.161 | 0.174 (29 samples) | vcomin, extra |
+| sigma of the error at the slowest rate (dv_fmin_mv) | at most 3 mV, 30 samples | 0.166 | 0.161 (earlier circuit, not rerun) | 0.174 (29 samples, earlier circuit, not rerun) | vcomin, extra |
 | preamplifier phase margin (pm_deg) | at least 60 deg | 97.0 | 86.2 | 97.6 | preamp |
 | stage 1 gain (gain), stage 2 gain (a2) | 4.8 to 7.2, -0.75 to -1.25 (project) | 5.70, -1.05 | 5.78, -1.18 | 5.60, -1.02 | preamp |
 | reset time constant, SW width (tau_ns, sw_ns) | | 11.8, 74 | 10.5, 93 | 11.7, 59 | preamp |

@@ -16,39 +16,37 @@ SW, where the VCO rests for the pulse and the droop should be worst.
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
 | ramp starts on SW (ramp_on_sw) | 1 | 1 | 1 | 1 |
-| droop (droop_mv) | at most 150 mV | 55.2 | 46.0 | 84.6 |
-| overshoot (overshoot_mv) | | 57.6 | 57.5 | 34.0 |
+| droop (droop_mv) | at most 150 mV | 55.1 | 45.7 | 85.9 |
+| overshoot (overshoot_mv) | | 56.9 | 57.6 | 33.9 |
 | settling (settle_us) | | 0.64 | 1.01 | 0.74 |
-| peak clock (fclk_peak_mhz) | | 170 | 179 | 121 |
+| peak clock (fclk_peak_mhz) | | 173 | 178 | 122 |
 
 At tt and slow the droop at the pulse is close to the droop at a free phase
-in the CI loop bench, because the pulse is now 55 to 95 ns and the undershoot
-side reaches its top rate within about 50 to 85 ns. At fast the 5 mA limit
+in the CI loop bench, because the pulse is 55 to 95 ns and the undershoot
+side reaches its top rate within about 45 to 100 ns. At fast the 5 mA limit
 cycle runs 0011 and gives no five successive inversions, so the first pulse
-after 5 us is the one 127 clocks after the last, at 17.5 us. The first run
-waited only until 15 us and ramped without a pulse (ramp_on_sw = 0), so the
-bench now waits until 20 us; the fast figures come from `signoff sim
-runs/extra.toml loopsw --corner fast` on that bench. The droop at fast is
-larger with the pulse (84.6 mV against 45.9 mV at a free phase), because its
-clock rests near 9 MHz and the undershoot side reaches only 147 MHz.
+after 5 us is the one 127 clocks after the last, and the
+bench waits up to 20 us for it. The droop at fast is the largest, because
+its clock rests near 9 MHz and the undershoot side reaches only about
+125 MHz.
 
 ## Steady 1 mA (loop1ma)
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| mean VREG - VREF (err1_mv) | within +-10 mV | -2.99 | -0.27 | 7.60 |
-| ripple (ripple1_mv) | at most 60 mV at tt and slow | 219 | 19.4 | 265 (printed) |
-| mean clock (fclk1_mhz) | | 104 | 2.17 | 116 |
+| mean VREG - VREF (err1_mv) | within +-10 mV | -6.13 | -0.35 | -9.63 |
+| ripple (ripple1_mv) | at most 60 mV at tt and slow | 221 | 19.4 | 291 (printed) |
+| mean clock (fclk1_mhz) | | 104 | 2.16 | 98 |
 
-The mean error holds at every corner, and at slow the cycle rests at 2 MHz
-with 19 mV of ripple. At tt and fast the cycle races at about 100 MHz with
-more than 200 mV peak to peak, where the discrete-time sketch in
-doc/sizing.md expected a slow cycle at tt and a racing one only at fast. At tt
-the waveform is a relaxation cycle of about 0.35 us, in which the code slews
-at the top rate on both sides. The sketch starts at VREF and leaves out the
-preamplifier's poles and the auto-zero pulses, so the large cycle may be a
-second stable mode that the start-up transient enters; that is not shown yet
-(pending list, light_load).
+The mean error holds at every corner, by 0.4 mV at fast, and at slow the
+cycle rests at 2 MHz with 19 mV of ripple. At tt and fast the cycle races at
+about 100 MHz with more than 200 mV peak to peak, where the discrete-time
+sketch in doc/sizing.md expected a slow cycle at tt and a racing one only at
+fast. At tt the waveform is a relaxation cycle of about 0.35 us, in which the
+code slews at the top rate on both sides. The sketch starts at VREF and leaves
+out the preamplifier's poles and the auto-zero pulses, so the large cycle may
+be a second stable mode that the start-up transient enters; that is not shown
+yet (pending list, light_load).
 
 ## Wake from zero load (wake)
 
@@ -67,22 +65,13 @@ figures come from `signoff sim runs/extra.toml wake --corner C` at each corner.
 
 The vcomin bench finds the error at which the VCO runs slowest from its rate
 at 0, -5 and +5 mV, each after a fresh auto-zero, one period in each step.
-Thirty mismatch samples a corner (`signoff sim runs/extra.toml vcomin
---corner tt,slow,fast --samples 30`, 179 CPU-minutes on a shared machine):
+Thirty mismatch samples at tt (`signoff run runs/extra.toml`) give a sigma of
+0.166 mV against the row's 3 mV. The same samples at slow and fast, run
+before stage 2 got its current cap and the VCO's limiter its 1 % trim, gave
+0.161 mV (30 samples) and 0.174 mV (29 of 30; one sample stopped with
+"timestep too small" at a firing of the VCO); they have not been rerun.
 
-| corner | samples | mean (mV) | sigma (mV) | row |
-|---|---|---|---|---|
-| tt | 30 | -0.74 | 0.159 | at most 3 mV |
-| slow | 30 | -0.17 | 0.161 | at most 3 mV |
-| fast | 29 of 30 | -1.20 | 0.174 | at most 3 mV |
-
-One fast sample stopped with "timestep too small" at 0.48 us, at a firing of
-the VCO (the simulator's limit in the tool notes), so signoff reports the row
-as not measured at fast; the sigma there is taken over the 29 samples that
-ran, by hand from their printed figures. The mean offset is the stage 2 gain
-of about -1.1, which makes the undershoot side a little steeper.
-
-The whole `signoff run runs/extra.toml`, before the vcomin samples were
-added to it and with loopsw waiting only until 15 us, took 171 CPU-minutes
-and ended SIGNOFF FAIL on ramp_on_sw at fast (since rerun as above),
-ripple_1ma at tt and wake_droop at tt and slow.
+The whole `signoff run runs/extra.toml` took about 56 minutes on the shared
+machine and ended SIGNOFF FAIL on ripple_1ma at tt and on wake_droop, whose
+figures in the table above come from the wake bench as it stands now, run
+afterwards at each corner with `signoff sim runs/extra.toml wake`.
