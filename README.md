@@ -92,10 +92,10 @@ microseconds. The wake bench takes 5 mA away over 1 us and starts its ramp
 back 6 us later, while the bleeder is still drawing VREG down (err_rest_mv:
 14.2, 34.1 and 52.2 mV at tt, slow and fast).
 
-The whole `.ci/run` took 17 minutes on a clean clone with ../shared beside it
-and an empty HOME, and 86 CPU-minutes, while other runs shared the machine's
-8 cores. The loop bench takes about 12 to 15 CPU-minutes a corner, the vco
-bench 6 to 8, the iq bench about 12 and the 30 comparator samples about 5.
+The whole `.ci/run` took 18 minutes on a clean clone with ../shared beside it
+and an empty HOME, and 89 CPU-minutes, on the machine's 8 cores. The loop
+bench takes about 12 to 15 CPU-minutes a corner, the vco bench 6 to 8, the iq
+bench about 2 a corner and the 30 comparator samples about 5.
 The extra runs (doc/results.md) take about 170 CPU-minutes without the
 vcomin samples and about 145 more with them.
 
