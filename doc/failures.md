@@ -343,8 +343,7 @@ the wake bench's waveform falls 2.3 to 3.7 mV/us. Cause: a unit slip in the
 estimate, not held against a waveform. Fix: the documents give the rate in
 mV/us from the wake bench. The README and the pending list also carried wake
 figures from an earlier form of the wake bench; they now give the committed
-bench's (191, 264 and 187 mV at tt, slow and fast), and iq_ua is named with
-the level at which the bench holds VREG.
+bench's, and iq_ua is named with the level at which the bench holds VREG.
 
 **The vco bench flattered the undershoot side.** Its -300 mV step follows a
 +300 mV step and an auto-zero, and the auto-zero ends before VAN has settled

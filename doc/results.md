@@ -22,13 +22,13 @@ SW, where the VCO rests for the pulse and the droop should be worst.
 | peak clock (fclk_peak_mhz) | | 173 | 178 | 122 |
 
 At tt and slow the droop at the pulse is close to the droop at a free phase
-in the CI loop bench, because the pulse is 55 to 95 ns and the undershoot
-side reaches its top rate within about 45 to 100 ns. At fast the 5 mA limit
-cycle runs 0011 and gives no five successive inversions, so the first pulse
-after 5 us is the one 127 clocks after the last, and the
-bench waits up to 20 us for it. The droop at fast is the largest, because
-its clock rests near 9 MHz and the undershoot side reaches only about
-125 MHz.
+in the CI loop bench, because the pulse is 59 to 93 ns (sw_ns, preamp bench)
+and the undershoot side reaches its top rate within 45 to 99 ns (tfmax_n_ns,
+vco bench). At fast the 5 mA limit cycle runs 0011 and gives no five
+successive inversions, so the first pulse after 5 us is the one 127 clocks
+after the last, and the bench waits up to 20 us for it. The droop at fast is
+the largest, because the undershoot side there reaches only 126 MHz
+(fmax_n_mhz, vco bench).
 
 ## Steady 1 mA (loop1ma)
 
