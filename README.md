@@ -116,7 +116,7 @@ vcomin samples and about 145 more with them.
 |---|---|---|
 | VIN | supply | 1.14 to 1.32 V |
 | VSS | ground | |
-| VREF | input | 1.0 V reference |
+| VREF | input | 1.0 V reference, driven through 1 kohm or less with 10 pF to VSS at the pin. The comparator draws a current pulse from VREF at each decision. |
 | VREG | output | regulated rail, 500 pF with its ESR outside the macro |
 | RST_N | input | low holds the controller and the preamplifier in reset |
 | CLK_EXT | input | external clock, used when CLK_SEL is high |
@@ -154,7 +154,7 @@ the block alone.
 | preamp_stage2 | pMOS and diode side by side; the cap's mirror pair in one well | clean, match | extracted |
 | preamp_oneshot | | clean, match | extracted |
 | vco | pair interdigitated with its replica and end dummies; coupling capacitors side by side | clean, match | schematic: the extracted VCO reaches about 0.6 of the schematic's rates |
-| comp | two mirror-image halves; input pair common-centroid with dummies; trim units common-centroid per bit | clean, match | schematic: with its wiring the latch does not finish its precharge in a 2 ns low phase at tt and slow |
+| comp | two mirror-image halves; input pair common-centroid with dummies; trim units common-centroid per bit | clean, match | schematic: with its wiring the latch does not finish its precharge in a 2 ns low phase at tt and slow; with a full precharge its trim steps are uneven, and its trim range is smaller than the schematic's and fails the trim-range row at every corner |
 
 ![preamplifier leaves](doc/preamp_layout.png)
 ![VCO](doc/vco_layout.png)
